@@ -1,0 +1,57 @@
+iroboost rectifier from zero stored energy
+* Defaults for a run by hand; signoff sets the corner's own.
+.param vdd=1.0 rload=3k
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/power_stage.sp
+.include ../cells/comparator.sp
+.include ../cells/bias.sp
+.include ../cells/por.sp
+.include ../cells/limiter.sp
+.include ../cells/sense_latch.sp
+.include ../cells/cal_io.sp
+.include ../cells/core.sp
+.include ../cells/iroboost.sp
+
+.param freq=13.56meg period={1/freq} cycles=200
+.csparam tstop={cycles*period}
+.csparam emf_amplitude={vdd}
+.csparam load_ohm={rload}
+
+* coil: L = 1 uH, Q = 20, resonant at 13.56 MHz, EMF ramped over 1 us
+BEMF emf rfn V = {vdd}*min(time/1u, 1)*sin(2*pi*freq*time)
+LCOIL emf coil1 1u
+RCOIL coil1 coil2 4.26
+CCOIL coil2 coil3 137.8p
+VCOIL coil3 rfp 0
+* DC paths for the floating coil
+RCB1 coil1 0 1g
+RCB2 coil2 0 1g
+
+* clock at VDDA, locked to the EMF, through 1 kOhm with 1 ns edges
+VCLKU clku 0 pulse(0 1 0 1n 1n {period/2-1n} {period})
+BCLK clks 0 V = v(vdda)*v(clku)
+RCLK clks clk 1k
+
+XDUT rfp rfn vrect vdda 0 clk done iroboost
+CDONE done 0 20f
+
+* VRECT and VDDA pins meet at the load through ammeters
+VPIN vrect out 0
+VDDAM out vdda 0
+VLOAD out load 0
+RL load 0 {rload}
+CL load 0 500p
+
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/iroboost_cal.vvp"]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(rfp) v(rfn) v(xdut.x1) v(xdut.x2) v(done) v(xdut.rstn) i(vcoil) i(vpin) i(vddam) i(vload)
+echo "vdd = $&emf_amplitude" > rectifier.params
+echo "rload = $&load_ohm" >> rectifier.params
+tran 0.5n $&tstop 0 0.5n
+wrdata rectifier.txt v(out) v(rfp) v(rfn) v(xdut.x1) v(xdut.x2) v(done) v(xdut.rstn) i(vcoil) i(vpin) i(vddam) i(vload)
+.endc
+.end

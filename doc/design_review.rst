@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only
+the specification and the plan and worked concrete cases by hand. A second
+set of cases came from a later reading of the plan. This table keeps each
+finding with the failing case, its severity, what the design does about it
+and the run that shows it. "Open" means the run does not exist yet or shows
+the case still failing; every open item is also a row of ``signoff/pending``.
+
+Runs named ``rectifier``, ``bias`` and ``rtl`` are benches of
+``signoff/iroboost.toml`` and run in CI at every corner that their rows name.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Gate charge missing from the VDDA budget
+     - tt, 1.0 V, 3 kOhm: the charge switches need 1 to 2 pF of gate at
+       30 Ohm, so C V f alone breaks the 60 uA limit
+     - serious
+     - Gate drive has its own budget line. The charge pair is sized for
+       100 Ohm, which keeps each gate net near 0.6 pF.
+     - ``rectifier`` prints ``iq_ua`` at tt (row iq_max). A driver bench with
+       the real gate load is open.
+   * - Passive start-up too weak for the bias
+     - slow_cold, 0.9 V: with the gates at VDDA only body diodes conduct and
+       VRECT stops at 0.4 to 0.7 V
+     - serious
+     - Start-up gate mode: while RSTN is low, transmission gates tie G1 to
+       RFN and G2 to RFP. The bias, POR and latches use lvt devices.
+     - ``rectifier`` prints ``vrect_release`` at every corner; ``bias``
+       prints ``start_low_us`` from a 0.8 V ramp.
+   * - Comparator chatter at early codes
+     - tt, code 0: the turn-off level lies above the conduction drop, so the
+       switch reopens and closes again
+     - serious
+     - The comparator holds a set-reset state. The trimmed level acts only
+       after a blanking time that starts when X rises above VRECT, and the
+       state is re-armed only by the other pump switch conducting.
+     - ``rectifier`` at every corner (one set and one reset each half-cycle
+       is read off its waveforms by hand). A comparator bench with X ramps at
+       codes 0, 8 and 15 is open.
+   * - VRECT above 1.8 V at fast_hot
+     - fast_hot, 1.1 V, 6 kOhm: the lossless bound reaches 2.2 V
+     - serious
+     - Shunt limiter on VDDA.
+     - ``rectifier`` at fast_hot, 1.1 V, 6 kOhm (row vrect_max), with
+       ``vrect_peak`` printed for the start-up overshoot.
+   * - Idle charge switch opens at pump turn-on
+     - tt: X overshoots VRECT during the turn-on delay and an lvt charge
+       switch conducts back to the coil
+     - serious
+     - The set level lies below VRECT and the charge pair is regular
+       threshold.
+     - ``rectifier`` prints ``x_overshoot_v``, the peak of X above VRECT.
+   * - Delay budgeted for a step
+     - fast_hot, +3 sigma: the turn-off ramp makes the delay twice the step
+       figure
+     - moderate
+     - The trim is sized in volts (6 mV a step, 90 mV in all).
+     - Open: the comparator ramp bench is not built.
+   * - Sense latch settles before the current zero
+     - any corner: X integrates the current over the strobe delay
+     - moderate
+     - The strobe follows the gate by about 1 ns and the latch reads the
+       zero-offset sense branch.
+     - Open: the run at each fixed code is not built.
+   * - Logic current not simulated
+     - tt: d_cosim draws nothing
+     - moderate
+     - ``iq_ua`` counts every transistor block. The flow reports the
+       logic's own power beside it, and the logic is clock-gated after DONE.
+     - ``flow`` prints ``logic_power_uw``.
+   * - Clamp short of drive injects into the deep n-well
+     - slow_cold, 1.0 V: the coil terminal falls below VSS before the clamp
+       conducts
+     - moderate
+     - The bench prints the lowest coil terminal, which must stay above
+       -0.25 V.
+     - ``rectifier`` prints ``vrf_min`` at every corner.
+   * - VRECT and PCE budgets disagree
+     - tt: the listed losses and the coil current give different answers
+     - moderate
+     - VRECT and PCE are to come from one time-domain model.
+     - Open: the model and the agreement bench are not built.
+   * - Search before the comparators switch
+     - tt, slow bias start: no strobes, so the latch's power-up state steers
+       the search to code 15
+     - serious
+     - Each latch toggles a line on every strobe. A trial with fewer than
+       four strobes, or an unknown LATE, clears its bit.
+     - ``rtl`` (LATE stuck at 0, 1 and X, toggles frozen, row rtl_bench).
+   * - Body diodes are substrate bipolars
+     - start-up and code 0: PMOS body current goes to the substrate and the
+       clamp drains act as NPN emitters
+     - serious
+     - Power devices are to get guard rings in layout.
+     - Open: the runs with the kit's bipolars at the drains are not built.
+   * - Discontinuous conduction makes the zero crossing steep
+     - tt, 1.0 V, 3 kOhm: X falls at 9 to 13 mV/ns, not 1.3 to 2.7
+     - serious
+     - The trim is sized in volts from the simulated slope.
+     - Open: qrev at slow_cold with the code forced to 0 and 15 is not
+       built.
+   * - One whole-circuit run too slow
+     - 200 cycles at 0.1 ns steps
+     - moderate
+     - The run is shortened to the cycles that the figures need, with a
+       0.5 ns step limit.
+     - The README records the CPU time of each whole-circuit run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Logic at 0.85 V is never checked
+     - slow_cold, 0.9 V: the search may run near the POR's falling
+       threshold, where sky130hd cells are near threshold
+     - serious
+     - None yet. The flow times the logic at 1.28 V only.
+     - Open: a transistor-level run of the longest path and a flip-flop at
+       slow_cold and 0.85 V.
+   * - Code 0 cannot both cover the offset and keep the switch on
+     - slow_cold with an early offset: reset follows blanking at once and
+       VRECT decays below the POR's falling threshold
+     - serious
+     - The blanking starts when X first rises above VRECT and lasts about
+       20 ns at tt, most of the conduction window.
+     - Open: a slow_cold run at code 0 with 3 sigma of early offset.
+   * - Codes frozen at the POR threshold
+     - EMF rising over 1 ms: the codes are set at 0.85 V and held at 1.8 V
+     - moderate
+     - None yet. A periodic re-trim after DONE would follow drift.
+     - Open: a run holding the EMF at the release level until DONE.
+   * - Shunt limiter costs PCE at 1.1 V and 6 kOhm
+     - fast_hot: the limiter burns about 0.3 mA, a PCE near 40%
+     - serious
+     - None yet. Pulse skipping above about 1.7 V would hold VRECT without
+       the shunt.
+     - Open: the model with the limiter, compared with the transistors at
+       1.1 V and 6 kOhm.
+   * - The extracted core is not in the rows that need it
+     - a drawn core with 20 Ohm of wiring passes DRC and LVS while the rows
+       stay green on the schematic
+     - serious
+     - vrect_min, pce_min and model_agreement stay pending until the
+       rectifier bench runs the extracted core.
+     - Open: the core is not drawn yet.

@@ -1,0 +1,175 @@
+`timescale 1ns / 1ps
+
+// Trims the two comparators that time the pump switches, with two 4-bit
+// successive-approximation searches run side by side from 16 cycles after reset.
+// Each trial bit is held for 3 cycles while the switch settles and stays set only
+// if the next 4 cycles all had a strobe and at most 2 of them saw LATE. Once bit 0
+// is decided we raise done, stop the sense-latch strobes and gate our own clock.
+
+module iroboost_cal (
+    input  logic clk,
+    input  logic rstn,
+    input  logic late1,
+    input  logic toggle1,
+    input  logic late2,
+    input  logic toggle2,
+    output logic trim1_0,
+    output logic trim1_1,
+    output logic trim1_2,
+    output logic trim1_3,
+    output logic trim2_0,
+    output logic trim2_1,
+    output logic trim2_2,
+    output logic trim2_3,
+    output logic done,
+    output logic strobe_en
+);
+
+    // The reset synchroniser takes two of the 16 cycles before the first trial
+    localparam logic [3:0] WAIT_LAST   = 4'd13;
+    localparam logic [3:0] SETTLE_LAST = 4'd2;
+    localparam logic [3:0] TRIAL_LAST  = 4'd6;
+
+    logic       gated_clk;
+    logic       clock_enable;
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    logic       late1_meta, toggle1_meta, late2_meta, toggle2_meta;
+    logic       late1_sync, toggle1_sync, late2_sync, toggle2_sync;
+    logic       toggle1_last, toggle2_last;
+    logic       late1_now, late2_now, strobe1_now, strobe2_now;
+
+    logic [3:0] phase;
+    logic [3:0] trial_bit;
+    logic [3:0] code1, code2;
+    logic [1:0] late1_count, late2_count, strobe1_count, strobe2_count;
+    logic       keep1, keep2;
+
+    // Clock gate
+    assign clock_enable = ~done;
+
+    // The flow defines OPENROAD_CLKGATE, which maps this instance to
+    // sky130_fd_sc_hd__dlclkp_1. Simulation and plain Yosys use the latch.
+`ifdef OPENROAD_CLKGATE
+    OPENROAD_CLKGATE clock_gate (
+        .CK (clk),
+        .E  (clock_enable),
+        .GCK(gated_clk)
+    );
+`else
+    logic gate_open;
+
+    always_latch
+        if (!clk) gate_open = clock_enable;
+
+    assign gated_clk = clk & gate_open;
+`endif
+
+    // Reset release
+    // The first stage samples rstn, which reads 1 whenever the flop is out of
+    // reset, to avoid a tie cell.
+    always_ff @(posedge gated_clk or negedge rstn)
+        if (!rstn) reset_sync <= 2'b00;
+        else       reset_sync <= {reset_sync[0], rstn};
+
+    assign reset_n = reset_sync[1];
+
+    // Input synchronisers
+    always_ff @(posedge gated_clk or negedge reset_n)
+        if (!reset_n) begin
+            late1_meta   <= 1'b0;
+            toggle1_meta <= 1'b0;
+            late2_meta   <= 1'b0;
+            toggle2_meta <= 1'b0;
+            late1_sync   <= 1'b0;
+            toggle1_sync <= 1'b0;
+            late2_sync   <= 1'b0;
+            toggle2_sync <= 1'b0;
+            toggle1_last <= 1'b0;
+            toggle2_last <= 1'b0;
+        end else begin
+            late1_meta   <= late1;
+            toggle1_meta <= toggle1;
+            late2_meta   <= late2;
+            toggle2_meta <= toggle2;
+            late1_sync   <= late1_meta;
+            toggle1_sync <= toggle1_meta;
+            late2_sync   <= late2_meta;
+            toggle2_sync <= toggle2_meta;
+            toggle1_last <= toggle1_sync;
+            toggle2_last <= toggle2_sync;
+        end
+
+    // Cycle verdicts
+    // The defaults are the failing verdicts and only a definite level clears
+    // them, so an X from an input takes the safe branch in simulation too.
+    always_comb begin
+        late1_now = 1'b1;
+        if (late1_sync == 1'b0) late1_now = 1'b0;
+
+        late2_now = 1'b1;
+        if (late2_sync == 1'b0) late2_now = 1'b0;
+
+        strobe1_now = 1'b0;
+        if (toggle1_sync != toggle1_last) strobe1_now = 1'b1;
+
+        strobe2_now = 1'b0;
+        if (toggle2_sync != toggle2_last) strobe2_now = 1'b1;
+    end
+
+    // Trial verdicts, counting the last observed cycle
+    assign keep1 = ({1'b0, late1_count} + {2'b00, late1_now} < 3'd3)
+                 && strobe1_count == 2'd3 && strobe1_now;
+    assign keep2 = ({1'b0, late2_count} + {2'b00, late2_now} < 3'd3)
+                 && strobe2_count == 2'd3 && strobe2_now;
+
+    // Search sequencer
+    always_ff @(posedge gated_clk or negedge reset_n)
+        if (!reset_n) begin
+            phase         <= 4'd0;
+            trial_bit     <= 4'b0000;
+            code1         <= 4'b0000;
+            code2         <= 4'b0000;
+            late1_count   <= 2'd0;
+            late2_count   <= 2'd0;
+            strobe1_count <= 2'd0;
+            strobe2_count <= 2'd0;
+            done          <= 1'b0;
+        end else if (trial_bit == 4'b0000) begin
+            // The done test keeps the codes where the gate maps to a wire
+            if (!done) begin
+                phase <= phase + 4'd1;
+                if (phase == WAIT_LAST) begin
+                    phase     <= 4'd0;
+                    trial_bit <= 4'b1000;
+                    code1     <= 4'b1000;
+                    code2     <= 4'b1000;
+                end
+            end
+        end else if (phase == TRIAL_LAST) begin
+            phase         <= 4'd0;
+            trial_bit     <= trial_bit >> 1;
+            code1         <= (keep1 ? code1 : code1 & ~trial_bit) | (trial_bit >> 1);
+            code2         <= (keep2 ? code2 : code2 & ~trial_bit) | (trial_bit >> 1);
+            late1_count   <= 2'd0;
+            late2_count   <= 2'd0;
+            strobe1_count <= 2'd0;
+            strobe2_count <= 2'd0;
+            if (trial_bit[0]) done <= 1'b1;
+        end else begin
+            phase <= phase + 4'd1;
+            if (phase > SETTLE_LAST) begin
+                late1_count   <= late1_count + {1'b0, late1_now};
+                late2_count   <= late2_count + {1'b0, late2_now};
+                strobe1_count <= strobe1_count + {1'b0, strobe1_now};
+                strobe2_count <= strobe2_count + {1'b0, strobe2_now};
+            end
+        end
+
+    // Outputs
+    assign {trim1_3, trim1_2, trim1_1, trim1_0} = code1;
+    assign {trim2_3, trim2_2, trim2_1, trim2_0} = code2;
+    assign strobe_en = clock_enable;
+
+endmodule

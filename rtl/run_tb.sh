@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# Builds and runs the calibration logic testbench in the run folder
+set -euo pipefail
+
+rtl_dir="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
+
+# signoff gives each run its own folder
+cd "${SIGNOFF_DIR:-.}"
+
+iverilog -g2012 -Wall -o tb_iroboost_cal.vvp \
+    "$rtl_dir/iroboost_cal.sv" "$rtl_dir/tb_iroboost_cal.sv"
+
+# Keep the log even when the bench itself fails
+status=0
+vvp -n tb_iroboost_cal.vvp > tb_iroboost_cal.log 2>&1 || status=$?
+cat tb_iroboost_cal.log
+
+result="$(grep -E '^failures = [0-9]+$' tb_iroboost_cal.log | tail -n 1 || true)"
+if [[ -z "$result" ]]; then
+    echo "run_tb.sh: no 'failures = N' line in the bench output" >&2
+    exit 1
+fi
+if [[ "$status" -ne 0 ]]; then
+    echo "run_tb.sh: vvp exited with status $status" >&2
+    exit "$status"
+fi
+if [[ "$result" != "failures = 0" ]]; then
+    exit 1
+fi
