@@ -10,7 +10,7 @@ XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd
 XMR VB VB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * VB held to VRECT against the input gate charge
 XCB VB VRECT sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* 50 kOhm under the diode: the set gate VBS sits 50 mV below VB
+* 50 kOhm under the diode: VBS sits 50 mV below VB
 XRS VB VBS VSS sky130_fd_pr__res_high_po w=0.35 l=54
 XCBS VBS VRECT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMRS VBS IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -21,8 +21,11 @@ XMRS VBS IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 XMON ONO VBS X VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMONS ONO IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* sense branch, matched to the reference: trips at VRECT
-XMSN SNO VB X VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Sense branch, 50 mV below VRECT. The latch calls a turn-off late only once
+* the reverse current exceeds about 1.5 mA, because an early turn-off costs the
+* body-diode drop on the rest of the pulse while a small reverse current
+* costs little.
+XMSN SNO VBS X VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMSNS SNO IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * reset branch behind the trim ladder

@@ -37,15 +37,15 @@ XN6 O2 N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.
 * 18 fF from VDDA holds OB high while every device is still below threshold
 XCB VDDA OB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * weak NMOS so that OB follows VDDA at low supply
-XI1P OB O2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI1P OB O2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XI1N OB O2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * Stages that must sit low at low supply use L=1 and the wider NMOS, because the
 * minimum-length low-Vt PMOS leaks enough at ff 70 C to lift them. Stages that must sit high
 * keep the short PMOS and a weak NMOS.
 XI2P X OB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XI2N X OB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XI3P Y X VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XI3N Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XI3P Y X VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XI3N Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * 4 uA at ss 0.8 V, so 50 fF charges in about 4 ns
 XI4P RSTN Y VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XI4N RSTN Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
