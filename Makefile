@@ -19,12 +19,15 @@ vvp:
 
 # whole rectifier at typical
 typ: vvp
-	signoff sim $(CONFIG) rectifier --corner tt $(AT) | tee build/typ.log
-	@grep -E '^(vrect|pce_pct|vcr_pct) ' build/typ.log || grep -E ' (vrect|pce_pct|vcr_pct)=' build/typ.log
+	mkdir -p build
+	signoff sim $(CONFIG) rectifier --corner tt $(AT) > build/typ.log
+	@grep -oE '(vrect|pce_pct|vcr_pct)=[^,]*' build/typ.log
 
 # coil ramped from zero stored energy: reset release, calibration done, VRECT settled
 startup: vvp
-	signoff sim $(CONFIG) rectifier --corner $(CORNER) $(AT) | tee build/startup.log
+	mkdir -p build
+	signoff sim $(CONFIG) rectifier --corner $(CORNER) $(AT) > build/startup.log
+	@grep -oE '(release_us|vrect_release|done_us|cal_cycles|settle_us|settle_cycles|vrect_peak)=[^,]*' build/startup.log
 
 # every corner, then five fixed-seed mismatch samples at typical
 corners: vvp

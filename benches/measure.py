@@ -71,17 +71,17 @@ def window_integral(time, values, start, stop):
     return window_mean(time, values, start, stop) * (stop - start)
 
 
-def rising_edges(time, values, threshold):
-    """Times at which a signal crosses threshold upwards, interpolated."""
-    above = values > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+# below this VDDA no logic level means anything
+LOGIC_MIN_VDDA = 0.5
+
+
+def logic_high(signal, vdda):
+    return (signal > 0.5 * vdda) & (vdda > LOGIC_MIN_VDDA)
 
 
 def release_time(time, rstn, vdda):
     """Last rise of RSTN through half of VDDA, after which it stays high."""
-    high = rstn > 0.5 * vdda
+    high = logic_high(rstn, vdda)
     if not high[-1]:
         return None
     low = np.nonzero(~high)[0]
@@ -148,7 +148,8 @@ def figures(waves, vdd, frequency=FREQUENCY):
         return result
     result["release_us"] = 1e6 * release
     result["vrect_release"] = float(np.interp(release, time, vrect))
-    done = rising_edges(time, waves["v(done)"] - 0.5 * vrect, 0.0)
+    done_high = logic_high(waves["v(done)"], vrect)
+    done = time[1:][~done_high[:-1] & done_high[1:]]
     done = done[done > release]
     result["cal_cycles"] = (done[0] - release) / period if len(done) else NEVER
     if len(done):

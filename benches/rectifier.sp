@@ -12,7 +12,7 @@ iroboost rectifier from zero stored energy
 .include ../cells/core.sp
 .include ../cells/iroboost.sp
 
-.param freq=13.56meg period={1/freq} cycles=200
+.param freq=13.56meg period={1/freq} cycles=130
 .csparam tstop={cycles*period}
 .csparam emf_amplitude={vdd}
 .csparam load_ohm={rload}

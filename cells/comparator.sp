@@ -34,13 +34,14 @@ XMOFS OFO IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58
 
 * Trim ladder. Each segment drops 1 uA times its resistance, which raises the
 * turn-off level above VRECT. A set bit shorts its segment, so code 0 (all
-* segments in) is the earliest turn-off and code 15 the latest.
-* 6 kOhm a step: 6 mV, under 1.5 ns at 10 mV/ns
-XR0 X XL1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
-XR1 XL1 XL2 VSS sky130_fd_pr__res_high_po w=0.35 l=12.2
-XR2 XL2 XL3 VSS sky130_fd_pr__res_high_po w=0.35 l=25.2
-XR3 XL3 XT VSS sky130_fd_pr__res_high_po w=0.35 l=51.0
-* shorting switches, a few hundred ohms against 6 kOhm
+* segments in, 60 mV) is the earliest turn-off and code 15 the latest.
+* 4 kOhm a step: 4 mV, about 0.4 ns at 10 mV/ns. A wider span made code 0
+* so early that VRECT fell to 0.94 V, near the POR's falling threshold.
+XR0 X XL1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.3
+XR1 XL1 XL2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
+XR2 XL2 XL3 VSS sky130_fd_pr__res_high_po w=0.35 l=16.6
+XR3 XL3 XT VSS sky130_fd_pr__res_high_po w=0.35 l=34.0
+* shorting switches, a few hundred ohms against 4 kOhm
 XMT0 X TB0 XL1 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMT1 XL1 TB1 XL2 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMT2 XL2 TB2 XL3 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58

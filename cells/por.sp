@@ -11,7 +11,8 @@ XRC T1 H VSS sky130_fd_pr__res_high_po_0p35 l=2110
 XRH H VSS VSS sky130_fd_pr__res_high_po_0p35 l=60
 
 * hysteresis
-* shorts XRH once RSTN is high, which moves the fall level about 20 mV below the release
+* Shorts XRH once RSTN is high, for about 20 mV of hysteresis. The latch in the load and the
+* comparator lag add the rest on a 20 us ramp.
 XH H RSTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair, equal sizes so that both run at one current density at the trip point

@@ -18,9 +18,11 @@ def bench(cycles=60, points=400, release_cycle=10.0, done_cycle=54.0,
     """A bench-shaped set of waveforms whose figures are known in closed form."""
     time = np.linspace(0.0, cycles * T, cycles * points + 1)
     phase = 2 * np.pi * F * time
-    ramp = 1.0 - np.exp(-np.maximum(time - release_cycle * T, 0.0) / (tau_cycles * T))
-    out = vrect * ramp
-    out[time < release_cycle * T] = 0.0
+    # VRECT climbs to 70% before reset release, then settles exponentially
+    after = np.maximum(time - release_cycle * T, 0.0)
+    out = vrect * (1.0 - 0.3 * np.exp(-after / (tau_cycles * T)))
+    before = time < release_cycle * T
+    out[before] = 0.7 * vrect * time[before] / (release_cycle * T)
     # the coil voltage and current in phase: P = V I / 2
     rfp = 0.5 * coil_amplitude * np.sin(phase)
     rfn = -rfp
@@ -50,8 +52,8 @@ def test_known_bench():
     assert result["iq_ua"] == pytest.approx(40.0, rel=1e-6)
     assert result["qrev_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result["cal_cycles"] == pytest.approx(44.0, abs=0.05)
-    # within 10% once exp(-t/5) < 0.1: 5 ln 10 = 11.5 cycles
-    assert result["settle_cycles"] == pytest.approx(5 * np.log(10), abs=0.05)
+    # within 10% once 0.3 exp(-t/5) < 0.1: 5 ln 3 = 5.5 cycles
+    assert result["settle_cycles"] == pytest.approx(5 * np.log(3), abs=0.05)
     assert result["x_overshoot_v"] == pytest.approx(0.02, abs=1e-3)
     assert result["release_us"] == pytest.approx(1e6 * 10 * T, rel=1e-3)
 
@@ -111,7 +113,7 @@ def test_settle_unequal_in_both_orders():
         waves = bench()
         time = waves["time"]
         dip = (time > dip_cycle * T) & (time < (dip_cycle + 1) * T)
-        waves["v(out)"] = np.where(dip, 0.5, waves["v(out)"])
+        waves["v(out)"] = np.where(dip, 0.7, waves["v(out)"])
         waves["i(vload)"] = waves["v(out)"] / 3e3
         settle = measure.figures(waves, vdd=1.0)["settle_cycles"]
         assert settle == pytest.approx(dip_cycle + 1 - 10.0, abs=0.01)

@@ -91,7 +91,12 @@ def write_deck(corner, workdir):
     return deck
 
 
+# the same start-up settings as the sign-off runs, read by ngspice from its working folder
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+
+
 def run(deck):
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
                             capture_output=True, text=True, timeout=600)
     log = deck.with_suffix(".log")

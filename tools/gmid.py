@@ -80,7 +80,12 @@ def write_deck(corner, workdir):
     return deck, data, probes
 
 
+# the same start-up settings as the sign-off runs, read by ngspice from its working folder
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+
+
 def run(deck):
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
                             capture_output=True, text=True, timeout=300)
     log = deck.with_suffix(".log")

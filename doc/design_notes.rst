@@ -1,0 +1,83 @@
+Design notes
+============
+
+Short notes on the failures met while bringing the first cut up at the
+typical corner, each with its cause and fix. The runs named here are the
+fixed-code core runs (power stage and both comparators at tt, 1.0 V, 3 kOhm,
+1 uA bias from the bench, code held, 2.2 us) and the whole-IP runs of
+``benches/rectifier.sp`` at tt, both made by hand in a scratch folder and not
+committed.
+
+Input wells tied to X
+---------------------
+
+The common-gate inputs first had their wells at their sources. The well of a
+device whose source is X then carries the whole gate-to-body capacitance from
+X into VB, so VB followed X by most of its 1 V swing and the set branch never
+tripped. VRECT fell from 1.17 V to 0.55 V once the comparators took over.
+The input wells now sit at VRECT, VB has a 0.5 pF MIM decoupling capacitor to
+VRECT, and the input devices are 4 um by 1 um.
+
+Blanking capacitor wired as a junction
+--------------------------------------
+
+The blanking capacitor was an NMOS with its drain, not its gate, on the
+delay node, so the blanking lasted about 1 ns and every pulse ended right
+after the set. The gate now sits on the node.
+
+Blanking started at the set
+---------------------------
+
+A set on the ringing of X came 10 ns before the pump current, so the blanking
+ran out before the current started and the switch opened with the pulse
+still to come. X then rose 0.55 V above VRECT and the current went through
+the body diode. The blanking now starts only when X first rises above VRECT
+with the switch on, and lasts about 30 ns at tt.
+
+Second set after a late turn-off
+--------------------------------
+
+With the arm latch set by X falling below the set level, X ringing back up
+after a late turn-off set the switch a second time while the other switch
+was already on. Both pumps conducted together and PCE fell to 35%. The arm
+latch is now set by the other switch conducting, and the set waits until the
+other switch is off, so the two pump switches never overlap.
+
+Driver shoot-through
+--------------------
+
+Feeding the set straight to the pull-down path made the pull-down gate rise
+about 1 ns before the pull-up gate, so the 48 um and 32 um output devices
+conducted together at every turn-on. The VDDA current rose from 23 uA to
+65 to 78 uA. The output gates are now interlocked (each waits for the other
+to turn off), which brought it back to 22 uA.
+
+Turn-on overshoot
+-----------------
+
+X rises by the coil terminal's swing in well under a nanosecond when the
+other switch opens, faster than any comparator at 1 uA can follow, so X
+overshoots VRECT by 0.6 to 0.7 V before the gate falls. A set level 300 mV
+below VRECT, which closes the switch on that edge, made the operation
+irregular, with a reverse current at each early set, and was dropped. The
+set level is 50 mV below VRECT, and ``x_overshoot_v`` stays open.
+
+Calibration settling on an early code
+-------------------------------------
+
+With the sense branch at VRECT, the search settled on codes 2 and 0 (whole-IP
+run at tt), where the switches open a few ns before the current zero and the
+rest of each pulse crosses the body diodes. VRECT drifted down to 0.89 V.
+Codes a few steps later gave 1.15 V in the fixed-code runs, with a small
+reverse current. The sense branch now trips 50 mV below VRECT, so a turn-off
+counts as late only above about 1.5 mA of reverse current. The whole-IP run
+at tt then settled on codes 11 and 11 with VRECT at 1.33 V, and the tt run of
+``signoff sim`` (with the kit's POR releasing at 0.94 V) on 1.11 V.
+
+Long blanking and reverse current
+---------------------------------
+
+With 30 ns of blanking the switch stayed on after the current reversed in
+the shorter half-cycles. A second reset path now opens the switch when X
+falls below the sense level once the switch has been on for about 5 ns,
+whatever the code.
