@@ -1,5 +1,5 @@
 * iroboost pump comparator with trimmed turn-off level and gate driver
-.subckt comparator X VRECT VDDA VSS IB EN RFX GO G SN T0 T1 T2 T3
+.subckt comparator X VRECT VDDA VSS IB EN RFX RFY GO G SN T0 T1 T2 T3
 
 * Common-gate stage. The input wells sit at VRECT, not at X, because a well
 * tied to X couples its whole gate capacitance from X into VB.
@@ -184,11 +184,16 @@ XDOP G PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 as=7.0 ad=7.0 ps=64
 XDON G NG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 as=4.6 ad=4.6 ps=42 pd=42
 
 * Start-up gate mode. While EN is low the gate follows the opposite coil
-* terminal, so the PMOS pairs rectify gate cross-coupled with no bias.
-XENP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* terminal RFX, so the PMOS pairs rectify gate cross-coupled with no bias.
+* Nothing here needs VDDA, because at slow_cold VDDA stays near 0.2 V until
+* the PMOS pairs rectify: the PMOS pass passes RFX's high half with its gate
+* at EN (low), and the NMOS pass pulls G down to RFX's low half with its gate
+* on this side's terminal RFY, which is high then.
 * 1 kOhm against the 0.6 pF gate net
-XSWN G ENB RFX VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XSWP G EN RFX VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XSWN G SG RFX VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* SG follows RFY while EN is low and is held at VSS once EN is high
+XSGP SG EN RFY VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSGN SG EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 .ends comparator

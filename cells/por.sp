@@ -4,15 +4,18 @@
 
 * divider, drawn as serpentines of 0.35 um high-resistance poly
 * The release level is the 105 mV gap between the two thresholds divided by the tap
-* difference T2 - T1 (450 of 3170 um), so only the ratio matters, not the sheet value.
-XRA VDDA T2 VSS sky130_fd_pr__res_high_po_0p35 l=550
-XRB T2 T1 VSS sky130_fd_pr__res_high_po_0p35 l=450
-XRC T1 H VSS sky130_fd_pr__res_high_po_0p35 l=2110
-XRH H VSS VSS sky130_fd_pr__res_high_po_0p35 l=60
+* difference T2 - T1 (395 of 3170 um), so only the ratio matters, not the sheet value.
+* It sits near 1.0 V because the comparators, taking the gates over at 0.93 V, settled into
+* a lossy mode at 0.88 V and VRECT decayed to the falling level; from 1.0 V they climb.
+XRA VDDA T2 VSS sky130_fd_pr__res_high_po_0p35 l=605
+XRB T2 T1 VSS sky130_fd_pr__res_high_po_0p35 l=395
+XRC T1 H VSS sky130_fd_pr__res_high_po_0p35 l=1770
+XRH H VSS VSS sky130_fd_pr__res_high_po_0p35 l=400
 
 * hysteresis
-* Shorts XRH once RSTN is high, for about 20 mV of hysteresis. The latch in the load and the
-* comparator lag add the rest on a 20 us ramp.
+* Shorts XRH once RSTN is high, which drops the falling level to about 0.65 V. The wide
+* hysteresis rides through the dip in VRECT when the comparators take the gates over at
+* code 0; with 60 mV the IP fell back to start-up mode and calibration never ended.
 XH H RSTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair, equal sizes so that both run at one current density at the trip point
