@@ -1,6 +1,27 @@
 * iroboost pump comparator with trimmed turn-off level and gate driver
 .subckt comparator X VRECT VDDA VSS IB EN RFX RFY GO G SN T0 T1 T2 T3
 
+* Enable delay. The comparators take the gates over about 0.8 us after RSTN
+* rises, while the logic still waits out its first 16 cycles. A fast ramp
+* releases the POR early, near 0.85 V, and comparators taking over there
+* settled into a lossy mode instead of climbing, while the start-up mode
+* carries VRECT above 1 V in that time. ED charges from a 1 uA mirror once EN
+* is high and is cleared at once when EN falls.
+XENP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* 1 uA PMOS mirror of IB
+XEDB EDB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XEDD EDB EDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XEDC EDS EDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XEDS ED ENB EDS VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XEDR ED ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* 0.8 us at 1 uA to VDDA/2: 1.6 pF
+XEDCAP ED VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XEI1P EDI ED VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XEI1N EDI ED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XEI2P ENI EDI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XEI2N ENI EDI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * Common-gate stage. The input wells sit at VRECT, not at X, because a well
 * tied to X couples its whole gate capacitance from X into VB.
 
@@ -74,9 +95,9 @@ XI5N SN SNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps
 * set level turns the switch on once a cycle.
 * AS = NAND(GO, EN)
 XA0P1 AS GO VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XA0P2 AS EN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XA0P2 AS ENI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XA0N1 AS GO A0M VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XA0N2 A0M EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XA0N2 A0M ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * ARM = NOR(Q, ARMB)
 XA1P1 A1M Q VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XA1P2 ARM ARMB A1M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -113,10 +134,10 @@ XR3P2 RL QF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 
 XR3N1 RL SNB R3M VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XR3N2 R3M QF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XR2P1 R RN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XR2P2 R EN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XR2P2 R ENI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XR2P3 R RL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XR2N1 R RN R2M VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XR2N2 R2M EN R2L VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XR2N2 R2M ENI R2L VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XR2N3 R2L RL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Switch state. Q = NOR(R, QB), QB = NOR(S, Q); reset wins.
@@ -154,21 +175,21 @@ XQFN QF FN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=
 * Driver. G = NOT (S OR Q) while EN, floating otherwise. S reaches the driver
 * ahead of the state, so the gate falls soon after X crosses the set level.
 * NA = OAI21(S, Q, EN), low to turn the switch on
-XD4P1 NA EN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XD4P1 NA ENI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XD4P2 D4P S VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 as=0.49 ad=0.49 ps=3.94 pd=3.94
 XD4P3 NA Q D4P VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 as=0.49 ad=0.49 ps=3.94 pd=3.94
 XD4N1 NA S D4M VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 XD4N2 NA Q D4M VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
-XD4N3 D4M EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+XD4N3 D4M ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 
 * Non-overlap. The pull-down gate NG rises only once the pull-up gate PG is
 * high, and PG falls only once NG is low, so the output pair never conducts
 * at once. PG = NAND3(NA, EN, NGB), NG = NOR(NA, PGB).
 XD6P1 PG NA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XD6P2 PG EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XD6P2 PG ENI VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XD6P3 PG NGB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XD6N1 PG NA D6M1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XD6N2 D6M1 EN D6M2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XD6N2 D6M1 ENI D6M2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XD6N3 D6M2 NGB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XD7P PGB PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 as=0.49 ad=0.49 ps=3.94 pd=3.94
 XD7N PGB PG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -183,17 +204,17 @@ XD9N NGB NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps
 XDOP G PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 as=7.0 ad=7.0 ps=64 pd=64
 XDON G NG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 as=4.6 ad=4.6 ps=42 pd=42
 
-* Start-up gate mode. While EN is low the gate follows the opposite coil
+* Start-up gate mode. While ENI is low the gate follows the opposite coil
 * terminal RFX, so the PMOS pairs rectify gate cross-coupled with no bias.
 * Nothing here needs VDDA, because at slow_cold VDDA stays near 0.2 V until
 * the PMOS pairs rectify: the PMOS pass passes RFX's high half with its gate
-* at EN (low), and the NMOS pass pulls G down to RFX's low half with its gate
+* at ENI (low), and the NMOS pass pulls G down to RFX's low half with its gate
 * on this side's terminal RFY, which is high then.
 * 1 kOhm against the 0.6 pF gate net
-XSWP G EN RFX VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XSWP G ENI RFX VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XSWN G SG RFX VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* SG follows RFY while EN is low and is held at VSS once EN is high
-XSGP SG EN RFY VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XSGN SG EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* SG follows RFY while ENI is low and is held at VSS once ENI is high
+XSGP SG ENI RFY VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSGN SG ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 .ends comparator

@@ -81,3 +81,28 @@ With 30 ns of blanking the switch stayed on after the current reversed in
 the shorter half-cycles. A second reset path now opens the switch when X
 falls below the sense level once the switch has been on for about 5 ns,
 whatever the code.
+
+Start-up gate mode needed VDDA
+------------------------------
+
+The first start-up switches were transmission gates whose NMOS gate came
+from an inverter on VDDA. At slow_cold VDDA stays near 0.2 V until the PMOS
+pairs rectify, so the gates floated, only the body diodes conducted and
+VRECT stopped at 0.24 V (``signoff run``, slow_cold, 1.0 V). The PMOS pass
+now has its gate on RSTN, which is low from the start, and the NMOS pass
+takes its gate from the coil terminal of its own side through a small switch
+that RSTN opens. VRECT then reaches 0.83 to 0.92 V at slow_cold, which is
+still short of the release level there.
+
+Handover at 0.93 V
+------------------
+
+With the POR releasing at 0.93 V (dynamic) and falling 60 mV lower, the
+comparators took over into a mode with a reverse current at the end of
+every pulse, because at 0.88 V the blanking outlasts the conduction window.
+VRECT decayed, the POR fell, and the IP cycled between start-up mode and
+code 0 for the whole run (``signoff sim`` at tt, release at 7.7 us). Wider
+hysteresis alone (falling at 0.65 V) did not help. With the release at 1.0 V
+and the fall near 0.8 V, the same circuit settled at 1.29 V with a PCE of
+63% (whole-IP run at tt, 110 cycles, codes from the logic). The cost is at
+slow_cold, where the start-up mode does not reach the release level.
