@@ -106,3 +106,16 @@ hysteresis alone (falling at 0.65 V) did not help. With the release at 1.0 V
 and the fall near 0.8 V, the same circuit settled at 1.29 V with a PCE of
 63% (whole-IP run at tt, 110 cycles, codes from the logic). The cost is at
 slow_cold, where the start-up mode does not reach the release level.
+
+Early release on a fast ramp
+----------------------------
+
+Even with the release at 1.0 V on a slow ramp, the POR releases near 0.85 V
+when VRECT rises in about 1 us, and the comparators taking over there fell
+into the same lossy mode (``signoff run`` at tt: VRECT 0.98 V, with the POR
+cycling). Each comparator now takes over about 0.8 us after RSTN rises,
+through a 1 uA, 1.6 pF delay on its enable, while the logic still waits out
+its 16 cycles. The start-up mode carries VRECT above 1 V in that time. The
+tt run of ``signoff sim`` then released at 0.87 V and settled at 1.03 V. The
+mismatch samples still spread from 0.82 to 1.10 V, so the operating mode
+after calibration is not yet robust; see ``signoff/pending``.

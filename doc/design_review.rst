@@ -141,8 +141,10 @@ Second review
      - slow_cold with an early offset: reset follows blanking at once and
        VRECT decays below the POR's falling threshold
      - serious
-     - The blanking starts when X first rises above VRECT and lasts about
-       20 ns at tt, most of the conduction window.
+     - Code 0 sits 60 mV above VRECT, not 90 mV. The blanking starts when X
+       first rises near VRECT and lasts about 30 ns at tt, most of the
+       conduction window, and a zero-level path ends any pulse whose current
+       has reversed.
      - Open: a slow_cold run at code 0 with 3 sigma of early offset.
    * - Codes frozen at the POR threshold
      - EMF rising over 1 ms: the codes are set at 0.85 V and held at 1.8 V

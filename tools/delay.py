@@ -1,20 +1,11 @@
 #!/usr/bin/env python3
 """Inverter delay tables against supply, size and load at each corner."""
 
-import argparse
-import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk/sky130A"))
-if not (PDK / "libs.tech").is_dir():
-    PDK = PDK / "sky130A"
-MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
-
-CORNERS = {"tt": ("tt", 27), "ss": ("ss", 0), "ff": ("ff", 70)}
+from table_setup import CORNERS, MODELS, ROOT, folders
 
 SUPPLIES = [0.8, 1.0, 1.2, 1.8]
 PMOS_WIDTHS = [1, 4, 16, 64]
@@ -110,18 +101,9 @@ def run(deck):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workdir", default=str(ROOT / "build/tools"),
-                        help="folder for decks and logs")
-    parser.add_argument("--corners", nargs="*", default=list(CORNERS))
-    args = parser.parse_args()
+    workdir, out, corners = folders(__doc__, "folder for decks and logs")
 
-    workdir = Path(args.workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    out = ROOT / "tools/tables"
-    out.mkdir(parents=True, exist_ok=True)
-
-    for corner in args.corners:
+    for corner in corners:
         values, log = run(write_deck(corner, workdir))
         process, temp = CORNERS[corner]
         path = out / f"delay_{corner}.csv"

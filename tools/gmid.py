@@ -1,21 +1,12 @@
 #!/usr/bin/env python3
 """gm/ID sizing tables of the 1.8 V core devices at each corner."""
 
-import argparse
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk/sky130A"))
-if not (PDK / "libs.tech").is_dir():
-    PDK = PDK / "sky130A"
-MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
-
-CORNERS = {"tt": ("tt", 27), "ss": ("ss", 0), "ff": ("ff", 70)}
+from table_setup import CORNERS, MODELS, ROOT, folders
 
 # name, polarity, lengths in um
 DEVICES = [
@@ -118,18 +109,9 @@ def tables(corner, data, probes):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workdir", default=str(ROOT / "build/tools"),
-                        help="folder for decks, logs and raw data")
-    parser.add_argument("--corners", nargs="*", default=list(CORNERS))
-    args = parser.parse_args()
+    workdir, out, corners = folders(__doc__, "folder for decks, logs and raw data")
 
-    workdir = Path(args.workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    out = ROOT / "tools/tables"
-    out.mkdir(parents=True, exist_ok=True)
-
-    for corner in args.corners:
+    for corner in corners:
         deck, data, probes = write_deck(corner, workdir)
         run(deck)
         process, temp = CORNERS[corner]

@@ -2,7 +2,8 @@
 
 iroboost is a 13.56 MHz single-stage voltage-boosting active rectifier for
 SKY130, the AC-DC front end of an inductively powered neural implant. From a
-1 V coil amplitude it delivers about 1.1 V DC. It has no supply of its own:
+1 V coil amplitude it delivers about 1.0 to 1.3 V DC at typical, depending on
+the mode that the stage settles in after calibration. It has no supply of its own:
 the comparators, bias, power-on reset and calibration logic all run from the
 rectified output, and the comparators are trimmed by a short calibration
 after every power-up.
@@ -37,7 +38,29 @@ All figures are schematic transistor-level figures (no layout is drawn yet)
 with the calibration logic co-simulated in ngspice through d_cosim. The
 signoff run that made them is named in the last column.
 
-RESULTS_TABLE
+| figure | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.03 | 0.57 | 0.90 | met at tt only |
+| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 49.8 | 29.7 | 35.3 | not met |
+| VCR at 1.0 V, 3 kOhm (%) | | 103 | 57 | 90 | |
+| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.45 | met |
+| reverse charge at the corner's own amplitude (%) | at most 5 | 17.8 | 1.2 | 2.2 | not met at tt |
+| reverse charge, five mismatch samples at tt (%) | at most 5 | 8.7 to 22.5 | | | not met |
+| cycles from reset release to DONE | at most 150 | 36 | never | 40 | not met at slow_cold |
+| cycles from reset release to VRECT settled | at most 150 | 89 | never | 48 | not met at slow_cold |
+| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 24.1 | | | met |
+| bias start-up (us) | at most 2 | 0 | 0 | 0 | met |
+| calibration logic testbench failures | 0 | 0 | | | met |
+| logic flow violations, worst slack (ns) | 0, at least 0 | 0, 0.10 | | | met |
+| logic power from the flow, estimate (uW) | | 0.65 | | | |
+| POR release on a slow ramp (V) | 0.9 to 1.05 | 1.00 | 0.97 | 1.02 | met |
+
+The tt, slow_cold and fast_hot columns are the corners' own amplitudes (1.0,
+0.9 and 1.1 V) except in the rows that name 1.0 V. All of them come from
+`signoff run signoff/iroboost.toml` on the tree of this commit, whose report
+CI prints again. The model rows (the model's worst PCE and its agreement
+with the transistors) are not measured, because the model is not built. The
+stretch row (PCE of at least 80% at tt) reads 49.8%.
 
 Every row that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending` with its reason and best figure.
@@ -81,7 +104,10 @@ listed in `signoff/pending`.
 
 ## Run times
 
-RUN_TIMES
+One whole-circuit run of `benches/rectifier.sp` (130 input cycles, 9.6 us)
+took 3 minutes 37 seconds of CPU on one core at tt, run alone. The whole `signoff run`, with 12 rectifier
+runs on 8 cores, took 8.6 minutes of wall time (48.6 minutes of CPU), and
+the flow about 1.5 minutes of it. The CI run's own time is printed by CI.
 
 ## Files
 
