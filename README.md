@@ -107,7 +107,7 @@ listed in `signoff/pending`.
 One whole-circuit run of `benches/rectifier.sp` (130 input cycles, 9.6 us)
 took 3 minutes 37 seconds of CPU on one core at tt, run alone. The whole `signoff run`, with 12 rectifier
 runs on 8 cores, took 8.6 minutes of wall time (48.6 minutes of CPU), and
-the flow about 1.5 minutes of it. The CI run's own time is printed by CI.
+the flow about 1.5 minutes of it. `.ci/run` in a fresh clone with an empty HOME, installs included, took 8.8 minutes on 8 cores.
 
 ## Files
 
