@@ -1,0 +1,132 @@
+iroboost power stage with ideal gate timing
+* Defaults for a run by hand; signoff sets the corner's own.
+.param vdd=1.0 rload=3k
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/power_stage.sp
+
+.param freq=13.56meg period={1/freq} cycles=100
+.csparam tstop={cycles*period}
+.csparam tstart={(cycles-10)*period}
+
+* coil: L = 1 uH, Q = 20, resonant at 13.56 MHz, EMF ramped over 1 us
+BEMF emf rfn V = {vdd}*min(time/1u, 1)*sin(2*pi*freq*time)
+LCOIL emf coil1 1u
+RCOIL coil1 coil2 4.26
+CCOIL coil2 coil3 137.8p
+VCOIL coil3 rfp 0
+RCB1 coil1 0 1g
+RCB2 coil2 0 1g
+
+XPS rfp rfn vrect 0 x1 x2 g1 g2 power_stage
+* same estimated wire loads as the whole IP
+CW_RFP rfp 0 1p
+CW_RFN rfn 0 1p
+CW_X1 x1 0 100f
+CW_X2 x2 0 100f
+CW_G1 g1 0 50f
+CW_G2 g2 0 50f
+
+VPIN vrect out 0
+VLOAD out load 0
+RL load 0 {rload}
+CL load 0 500p
+
+* Ideal control. A pump is armed once both gates have been off for tarm,
+* and it turns on when X rises through VRECT, ton late. It turns off when X
+* falls through VRECT plus voff, toff late, once the blanking after the
+* turn-on has passed. Matched lines make the delays. The blanking must
+* outlast toff, or the reset acts on X from before the turn-on.
+.param ton=0.5n toff=1n voff=0 tarm=4n tblank=1.5n
+BSET1 set1 0 V = v(x1) > v(out) ? 1 : 0
+BSET2 set2 0 V = v(x2) > v(out) ? 1 : 0
+BRST1 rst1 0 V = v(x1) < v(out) + {voff} ? 1 : 0
+BRST2 rst2 0 V = v(x2) < v(out) + {voff} ? 1 : 0
+BOFF off 0 V = (v(q1) < 0.5 && v(q2) < 0.5) ? 1 : 0
+TSET1 set1 0 set1d 0 z0=50 td={ton}
+TSET2 set2 0 set2d 0 z0=50 td={ton}
+TRST1 rst1 0 rst1d 0 z0=50 td={toff}
+TRST2 rst2 0 rst2d 0 z0=50 td={toff}
+TOFF off 0 offd 0 z0=50 td={tarm}
+BQC1 q1c 0 V = v(q1)
+BQC2 q2c 0 V = v(q2)
+TBL1 q1c 0 q1b 0 z0=50 td={tblank}
+TBL2 q2c 0 q2b 0 z0=50 td={tblank}
+RSET1 set1d 0 50
+RSET2 set2d 0 50
+RRST1 rst1d 0 50
+RRST2 rst2d 0 50
+ROFF offd 0 50
+RBL1 q1b 0 50
+RBL2 q2b 0 50
+
+* arm and switch states, each set and cleared in about 0.1 ns
+BA1 0 a1 I = 10m*((v(off) > 0.5 && v(offd) > 0.5) ? 1 - v(a1) : 0) - 10m*((v(q1) > 0.5) ? v(a1) : 0)
+BA2 0 a2 I = 10m*((v(off) > 0.5 && v(offd) > 0.5) ? 1 - v(a2) : 0) - 10m*((v(q2) > 0.5) ? v(a2) : 0)
+BQ1 0 q1 I = 10m*((v(set1d) > 0.5 && v(a1) > 0.5) ? 1 - v(q1) : 0) - 10m*((v(rst1d) > 0.5 && v(q1b) > 0.5) ? v(q1) : 0)
+BQ2 0 q2 I = 10m*((v(set2d) > 0.5 && v(a2) > 0.5) ? 1 - v(q2) : 0) - 10m*((v(rst2d) > 0.5 && v(q2b) > 0.5) ? v(q2) : 0)
+CA1 a1 0 1p
+CA2 a2 0 1p
+CQ1 q1 0 1p
+CQ2 q2 0 1p
+RA1 a1 0 1g
+RA2 a2 0 1g
+RQ1 q1 0 1g
+RQ2 q2 0 1g
+
+* Gate drivers: switches of 20 Ohm to VRECT and VSS, so the gate charge is
+* drawn from the output as in the IP.
+BPU1 pu1 0 V = (v(run) > 0.5 && v(q1) < 0.5) ? 1 : 0
+BPD1 pd1 0 V = (v(run) > 0.5 && v(q1) > 0.5) ? 1 : 0
+BPU2 pu2 0 V = (v(run) > 0.5 && v(q2) < 0.5) ? 1 : 0
+BPD2 pd2 0 V = (v(run) > 0.5 && v(q2) > 0.5) ? 1 : 0
+SUP1 out g1 pu1 0 sw_on
+SDN1 g1 0 pd1 0 sw_on
+SUP2 out g2 pu2 0 sw_on
+SDN2 g2 0 pd2 0 sw_on
+
+* Start-up gate mode, as in the IP: until trun each gate follows the
+* opposite coil terminal, so the PMOS pairs rectify by themselves.
+.param trun=3u
+VRUN run 0 pwl(0 0 {trun} 0 {trun+1n} 1)
+SST1 g1 rfn run 0 sw_start
+SST2 g2 rfp run 0 sw_start
+.model sw_start sw(vt=0.5 vh=0 ron=1e9 roff=1k)
+.model sw_on sw(vt=0.5 vh=0 ron=20 roff=1e9)
+
+* pump current split for the reverse-charge share
+BFWD fwd 0 V = max(i(vpin), 0)
+BREV rev 0 V = max(-i(vpin), 0)
+BPIN pin 0 V = v(rfp, rfn)*i(vcoil)
+BPOUT pout 0 V = v(out)*i(vload)
+BDEV dev 0 V = max(max(max(v(x1, rfn), v(x2, rfp)), max(v(out, x1), v(out, x2))), max(max(v(rfp), v(rfn)), max(v(x1, out), v(x2, out))))
+BOVER over 0 V = max(v(x1), v(x2)) - v(out)
+BRFMIN rfmin 0 V = min(v(rfp), v(rfn))
+
+.control
+set num_threads=1
+save v(out) v(fwd) v(rev) v(pin) v(pout) v(dev) v(over) v(rfmin)
+tran 0.1n $&tstop 0 0.2n
+let vrect = 0
+let pce_pct = 0
+let qrev_pct = 100
+let dev_vmax = 9
+let x_overshoot_v = 9
+let vrf_min = -9
+meas tran vr avg v(out) from=$&tstart to=$&tstop
+meas tran pi avg v(pin) from=$&tstart to=$&tstop
+meas tran po avg v(pout) from=$&tstart to=$&tstop
+meas tran qf integ v(fwd) from=$&tstart to=$&tstop
+meas tran qr integ v(rev) from=$&tstart to=$&tstop
+meas tran dv max v(dev) from=$&tstart to=$&tstop
+meas tran ov max v(over) from=$&tstart to=$&tstop
+meas tran rm min v(rfmin) from=$&tstart to=$&tstop
+let vrect = vr
+let pce_pct = 100*po/pi
+let qrev_pct = 100*qr/qf
+let dev_vmax = dv
+let x_overshoot_v = ov
+let vrf_min = rm
+let pin_uw = pi*1e6
+print vrect pce_pct qrev_pct dev_vmax x_overshoot_v vrf_min pin_uw
+.endc
+.end
