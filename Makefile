@@ -17,11 +17,15 @@ all: vvp
 vvp:
 	$(MAKE) -C rtl vvp
 
-# whole rectifier at typical
+# One run of the whole rectifier at tt, 1.0 V and 3 kOhm. It fails only when
+# the run itself fails; the rows are judged by make test.
+TYP := build/typ
 typ: vvp
-	mkdir -p build
-	signoff sim $(CONFIG) rectifier --corner tt $(AT) > build/typ.log
-	@grep -oE '(vrect|pce_pct|vcr_pct)=[^,]*' build/typ.log
+	rm -rf $(TYP) && mkdir -p $(TYP)
+	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#\$$ROOT#$(CURDIR)#' benches/rectifier.sp > $(TYP)/rectifier.sp
+	cd $(TYP) && ngspice -b rectifier.sp > rectifier.log 2>&1
+	$(PYTHON) benches/measure.py $(TYP) > $(TYP)/figures.txt
+	@grep -E '^(vrect|pce_pct|vcr_pct) =' $(TYP)/figures.txt
 
 # coil ramped from zero stored energy: reset release, calibration done, VRECT settled
 startup: vvp

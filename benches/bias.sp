@@ -8,8 +8,8 @@ bias reference start-up from a VDDA ramp
 VEND vend 0 {vrect}
 VENDL vendl 0 {vlow}
 
-* full ramp to vrect
-VSUP sup 0 pwl(0 0 10u {vrect})
+* full ramp to vrect in 1 us, as fast as the coil ramp
+VSUP sup 0 pwl(0 0 1u {vrect})
 RSUP sup vdda 10
 XREF vdda 0 ib1 ib2 ib3 ib4 bias
 VIB1 ib1 load1 0
@@ -19,7 +19,7 @@ XLD3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.5
 XLD4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * low ramp to the reset release level
-VSUPL supl 0 pwl(0 0 10u {vlow})
+VSUPL supl 0 pwl(0 0 1u {vlow})
 RSUPL supl vddl 10
 XREFL vddl 0 il1 il2 il3 il4 bias
 VIL1 il1 loadl1 0
@@ -42,8 +42,9 @@ let ib_ua = ib_end*1e6
 let ib_low_ua = il_end*1e6
 let iq_bias_ua = iq_end*1e6
 
-* VDDA first at 90% of its ramp
-let t_sup = vecmin(time + 1*(v(vdda) lt 0.9*v(vend)[last]))
+* VDDA first at 0.8 V, where the blocks on it must start; the low ramp
+* ends there, so it is timed from 90% of its end
+let t_sup = vecmin(time + 1*(v(vdda) lt 0.8))
 let t_supl = vecmin(time + 1*(v(vddl) lt 0.9*v(vendl)[last]))
 
 * last moment the output was below 90% of its final value

@@ -1,28 +1,70 @@
-shunt limiter on a slow VRECT sweep
+pulse-skip detector and shunt limiter on a slow VRECT ramp and a fast step
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/limiter.sp
 
-VSUP sup 0 0
+* slow ramp, 1.40 to 1.90 V and back
+VSUP sup 0 PWL(0 1.40 20u 1.90 40u 1.40)
 RSUP sup vrect 10
-XLIM vrect 0 limiter
+XLIM vrect 0 skip limiter
+CSKIP skip 0 20f
+BHALF half 0 V=V(vrect)/2
+
+* step, 1.60 to 1.70 V in 5 ns at 5 us and back at 10 us
+VSTEP supstep 0 PWL(0 1.60 5u 1.60 5.005u 1.70 10u 1.70 10.005u 1.60)
+RSTEP supstep vstep 10
+XSTEP vstep 0 skipstep limiter
+CSTEP skipstep 0 20f
+BHSTEP halfstep 0 V=V(vstep)/2
 
 .control
 set num_threads=1
-dc VSUP 0 2.1 2m
+save v(vrect) v(skip) v(half) i(VSUP) v(vstep) v(skipstep) v(halfstep)
+tran 1n 40u
 
-let lim_leak_ua = 99
-let lim_on_v = 9
-let lim_ma_1v8 = 0
+let skip_on_v = 9
+let skip_off_v = 9
+let shunt_10ua_v = 0
+let iq_ua = 99
+let skip_delay_ns = 9999
+let skip_release_ns = 9999
 
-* the sweep is monotonic, so the last point at or below a level is its value there
-let ilim = -i(VSUP)
-let lim_leak_ua = vecmax(ilim*(v(vrect) le 1.45))*1e6
-let lim_ma_1v8 = vecmax(ilim*(v(vrect) le 1.8))*1e3
-let lim_on_v = vecmin(v(vrect) + 10*(ilim lt 100e-6))
-if lim_on_v gt 9
-  let lim_on_v = 9
+* The shunt is read as the whole block's current, about 1 uA of it quiescent
+let iblock = -i(VSUP)
+meas tran von find v(vrect) when v(skip)=v(half) rise=1
+meas tran voff find v(vrect) when v(skip)=v(half) fall=1
+meas tran iblk find iblock when v(vrect)=1.45 rise=1
+meas tran tset when v(skipstep)=v(halfstep) rise=1
+meas tran tclr when v(skipstep)=v(halfstep) fall=1
+if length(von) eq 1
+  let skip_on_v = von
 end
+if length(voff) eq 1
+  let skip_off_v = voff
+end
+* The inverters behind the skip comparator draw a short crowbar current as
+* SKIP switches, so the shunt onset is taken on the rising ramp above it.
+let onset = vecmin(v(vrect) + 10*((iblock lt 10e-6) + (time gt 20e-6) + (v(vrect) lt skip_on_v + 0.005)))
+if onset lt 9
+  let shunt_10ua_v = onset
+end
+if length(iblk) eq 1
+  let iq_ua = iblk*1e6
+end
+if length(tset) eq 1
+  let skip_delay_ns = (tset - 5e-6)*1e9
+end
+if length(tclr) eq 1
+  let skip_release_ns = (tclr - 10e-6)*1e9
+end
+let skip_hyst_mv = (skip_on_v - skip_off_v)*1e3
+let shunt_gap_mv = (shunt_10ua_v - skip_on_v)*1e3
 
-print lim_leak_ua lim_on_v lim_ma_1v8
+* Take the rising half only. The shunt lags on the way down and would be counted at 1.8 V
+* with the current it drew higher up.
+let rising = time lt 20e-6
+let lim_ma_1v8 = vecmax(iblock*(v(vrect) le 1.8)*rising)*1e3
+let vrect_max = vecmax(v(vrect))
+
+print skip_on_v skip_off_v skip_hyst_mv shunt_10ua_v shunt_gap_mv iq_ua lim_ma_1v8 vrect_max skip_delay_ns skip_release_ns
 .endc
 .end

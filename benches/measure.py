@@ -111,6 +111,14 @@ def reverse_share(time, current, start, stop):
     return reverse / forward
 
 
+def device_vmax(waves, keep):
+    """Largest voltage across any power device: clamps, charge and pump switches."""
+    x1, x2 = waves["v(xdut.x1)"], waves["v(xdut.x2)"]
+    rfp, rfn, vrect = waves["v(rfp)"], waves["v(rfn)"], waves["v(out)"]
+    across = (rfp, rfn, x1 - rfn, x2 - rfp, vrect - x1, vrect - x2)
+    return float(max(np.max(np.abs(v[keep])) for v in across))
+
+
 def figures(waves, vdd, frequency=FREQUENCY):
     time = waves["time"]
     period = 1.0 / frequency
@@ -136,6 +144,7 @@ def figures(waves, vdd, frequency=FREQUENCY):
                              np.min(waves["v(rfn)"][time >= start]))),
         "x_overshoot_v": float(np.max(np.maximum(waves["v(xdut.x1)"], waves["v(xdut.x2)"])[time >= start]
                                       - vrect[time >= start])),
+        "dev_vmax": device_vmax(waves, time >= start),
         "pin_uw": 1e6 * p_in,
         "pout_uw": 1e6 * p_out,
     }

@@ -1,5 +1,5 @@
 * iroboost pump comparator with trimmed turn-off level and gate driver
-.subckt comparator X VRECT VDDA VSS IB EN RFX RFY GO G SN T0 T1 T2 T3
+.subckt comparator X VRECT VDDA VSS IB EN RFX RFY GO G SN T0 T1 T2 T3 SKIP
 
 * Enable delay. The comparators take the gates over about 0.8 us after RSTN
 * rises, while the logic still waits out its first 16 cycles. A fast ramp
@@ -42,11 +42,8 @@ XMRS VBS IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 XMON ONO VBS X VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMONS ONO IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* Sense branch, 50 mV below VRECT. The latch calls a turn-off late only once
-* the reverse current exceeds about 1.5 mA, because an early turn-off costs the
-* body-diode drop on the rest of the pulse while a small reverse current
-* costs little.
-XMSN SNO VBS X VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Sense branch at VRECT, so that the latch judges against the current zero
+XMSN SNO VB X VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMSNS SNO IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * reset branch behind the trim ladder
@@ -115,11 +112,15 @@ XA3P2 ARMN GO VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.2
 XA3N1 ARMN ARM A3M VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XA3N2 A3M GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* set S = NOR(ONB, ARMN): X above the set level, armed, other switch off
+* Set S = NOR(ONB, ARMN, SKIP): X above the set level, armed, other switch
+* off and VRECT below the skip level. SKIP only withholds a set and never
+* cuts a pulse in progress.
 XS1P1 S1M ONB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XS1P2 S ARMN S1M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XS1P2 S2M ARMN S1M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XS1P3 S SKIP S2M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XS1N1 S ONB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS1N2 S ARMN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS1N3 S SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Reset R = NAND(NAND(OFB, QD), NAND(SNB, QF), EN). The trimmed level acts
 * after blanking. X below VRECT once the switch has been on for QF (about

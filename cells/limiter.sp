@@ -1,25 +1,100 @@
-* Shunt limiter that holds VRECT under 1.8 V
+* Pulse-skip detector and shunt limiter that share one reference
 
-.subckt limiter VRECT VSS
+.subckt limiter VRECT VSS SKIP
 
-* sense stack, about 1.2 V at 0.1 uA at ff 70 C
-XD1 VRECT VRECT D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* L=4 sets the trip near 1.65 V at ff 70 C
-XD2 D1 D1 S VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* 3.5 MOhm keeps the stack near 0.1 uA at 1.45 V
-XRS S VSS VSS sky130_fd_pr__res_high_po_0p35 l=3500
-* The resistor and its own capacitance put a pole near 1 MHz at S, which made the loop ring
-* with a 100 pF store. This 25 fF lets S follow VRECT at high frequency instead.
-XCF VRECT S sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* reference core
+* weak inversion at 0.1 uA a branch, lvt so that the core runs from 1.2 V at ss 0 C
+XM1 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* eight times M1, about 77 mV across R1 at tt
+XM2 PG NG NR VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XM3 PG PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM4 NG PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* R1, two 375 kOhm units that match R2
+XR1A NR R1 VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR1B R1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=375
 
-* gain stage
-* small, so that it draws under 0.1 uA at 1.45 V
-XB G S VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 1.2 MOhm, 0.7 V of shunt drive from 0.6 uA in XB
-XRG VRECT G VSS sky130_fd_pr__res_high_po_0p35 l=1200
+* reference output
+* two copies of M3, 0.2 uA into R2 and the PNP
+XM5A REF PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM5B REF PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* R2 is nine units, 4.5 times R1. This is more PTAT than a textbook bandgap needs, because
+* the weak-inversion core gives less than PTAT from ss 0 C to ff 70 C. REF is about 1.37 V.
+XR2A REF R2A VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR2B R2A R2B VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR2C R2B R2C VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR2D R2C R2D VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR2E R2D R2E VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR2F R2E R2F VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR2G R2F R2G VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR2H R2G R2H VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR2I R2H E VSS sky130_fd_pr__res_high_po_0p35 l=375
+XQ1 VSS VSS E sky130_fd_pr__pnp_05v5_W0p68L0p68
+* about 0.5 pF, holds REF against kicks from the comparator gates
+XCR REF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* start-up
+* With the core off, REF is low and XSU holds ST high, so XSI pulls PG down. Once the core
+* runs, XSK holds ST low, and XSU sees only VRECT minus REF, under 0.55 V.
+* standard Vt and long, a few nA when running
+XSU ST REF VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* four times the W/L of M1, 0.4 uA against the pull-up
+XSK ST NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* standard Vt to keep PG free of leakage at ff 70 C
+XSI PG ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* divider, 6 MOhm
+* T1 is the skip tap and T2 the shunt tap, so both levels are REF over a resistor ratio
+XDT VRECT T1 VSS sky130_fd_pr__res_high_po_0p35 l=991
+XDM T1 T2 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XDB T2 HN VSS sky130_fd_pr__res_high_po_0p35 l=4493
+* hysteresis segment, shorted while SKIP is low, about 18 mV of VRECT
+XDH HN VSS VSS sky130_fd_pr__res_high_po_0p35 l=266
+XH HN SKIPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The divider is compensated at T1 so that the skip tap follows a pulse step at once
+* instead of through a time constant of a few us. The ratio is 5 to 1, as the resistors.
+XCT VRECT T1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCB T1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+
+* skip comparator
+* two copies of M1, 0.2 uA tail
+XTS1 TS NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XTS2 TS NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 4 um2 for offset
+XSA DA T1 TS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSB CO REF TS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 1 um2, small gate load on DA and CO for speed
+XLA DA DA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLB CO DA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* second stage matched to the load and to half the tail, so it adds no offset
+XS2P D2 CO VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XS2N D2 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* output buffer
+XI1P SN D2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XI1N SN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XI2P SKIPB SN VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XI2N SKIPB SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* drives both comparators' SKIP inputs
+XI3P SKIP SKIPB VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XI3N SKIP SKIPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* shunt amplifier
+* one copy of M1, 0.1 uA tail
+XTH TH NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XHA F T2 TH VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XHB DH REF TH VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XHC DH DH VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XHD F DH VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* About 0.2 pF slows F. With almost none here the loop rang at 0.7 V peak to peak on a
+* 500 pF store at 5 mA, and a few mV of ringing is still left with it.
+XCF F VRECT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * shunt
-* standard-Vt for low leakage when off, 3 mA at 1.8 V at ff 70 C
-XSH VSS G VRECT VRECT sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+* F idles at VRECT, so XP and the shunt draw nothing below the shunt level
+XP G F VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 500 kOhm, 4 uA of drive at most
+XRG G VSS VSS sky130_fd_pr__res_high_po_0p35 l=500
+* standard Vt for pA of leakage, over 6 mA at 1.8 V
+XSH VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 .ends limiter

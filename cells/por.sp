@@ -3,26 +3,26 @@
 .subckt por VDDA VSS RSTN
 
 * divider, drawn as serpentines of 0.35 um high-resistance poly
-* The release level is the 105 mV gap between the two thresholds divided by the tap
-* difference T2 - T1 (395 of 3170 um), so only the ratio matters, not the sheet value.
-* It sits near 1.0 V because the comparators, taking the gates over at 0.93 V, settled into
-* a lossy mode at 0.88 V and VRECT decayed to the falling level; from 1.0 V they climb.
-XRA VDDA T2 VSS sky130_fd_pr__res_high_po_0p35 l=605
+* The release level is the threshold gap of the pair (about 120 mV) times the
+* whole divider over the tap difference T2 - T1 (2855 over 395 um), so only the
+* ratio matters. It sits at 0.86 to 0.90 V, at least 80 mV under the 0.98 V that
+* the start-up mode reaches at slow_cold and 0.9 V.
+XRA VDDA T2 VSS sky130_fd_pr__res_high_po_0p35 l=447
 XRB T2 T1 VSS sky130_fd_pr__res_high_po_0p35 l=395
-XRC T1 H VSS sky130_fd_pr__res_high_po_0p35 l=1770
-XRH H VSS VSS sky130_fd_pr__res_high_po_0p35 l=400
+XRC T1 H VSS sky130_fd_pr__res_high_po_0p35 l=1693
+XRH H VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
 
 * hysteresis
-* Shorts XRH once RSTN is high, which drops the falling level to about 0.65 V. The wide
-* hysteresis rides through the dip in VRECT when the comparators take the gates over at
-* code 0; with 60 mV the IP fell back to start-up mode and calibration never ended.
+* Shorts XRH once RSTN is high, which takes the falling level to 0.66 to 0.74 V.
+* The comparator itself trips late on a falling ramp at slow_cold (about 80 mV
+* at 60 mV/us), so XRH is set by the slow_cold floor and the fast_hot gap.
 XH H RSTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair, equal sizes so that both run at one current density at the trip point
 * W=4 L=4 where the threshold gap holds within 5 mV over the corners
 XML OA T1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMS OB2 T2 TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* tail of 0.8 MOhm, about 0.12 uA at the trip point
+* tail of 0.8 MOhm, about 0.1 uA at the trip point
 XRT TAIL VSS VSS sky130_fd_pr__res_high_po_0p35 l=800
 
 * loads, diode plus cross-coupled at 1.2 times for a little regeneration

@@ -165,3 +165,117 @@ Second review
      - vrect_min, pce_min and model_agreement stay pending until the
        rectifier bench runs the extracted core.
      - Open: the core is not drawn yet.
+
+Review of the first build
+-------------------------
+
+The first build was read at typical from its netlists and waveforms, and
+against two reference runs: the bench coil on ideal diodes, and the power
+stage driven by ideal comparators. The later cases came from a reading of
+the revised plan for failures at limits and mode changes. ``stage`` is the
+power stage under ideal gate timing (``benches/stage.sp``), and
+``fixed_code`` is the core at a held trim code (``benches/fixed_code.sp``,
+run by hand).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The switch control did not realise the doubler
+     - tt, 1.0 V, 3 kOhm: VRECT 1.03 V and PCE 49.8% against 1.30 V and
+       71.6% for the same stage on ideal comparators
+     - serious
+     - The stage bench gives the reference. The stage was resized on it
+       (clamps 560 um, charge pair 480 um, pumps 80 um), which lifts the
+       reference from 60.5% to 74.5% at slow_cold, 1.0 V.
+     - ``stage`` at every corner (rows stage_pce and stage_ref);
+       ``rectifier`` beside it.
+   * - A comparator set cannot follow the turn-on edge
+     - tt: X rises through VRECT at up to 0.8 V/ns in the dead interval
+       and the set comes about 3 ns late, so X overshoots by 0.6 V
+     - serious
+     - Open. An armed set with a fresh-crossing arm was built and dropped
+       (see the design notes). Even the ideal set of 0.5 ns in ``stage``
+       leaves 0.2 to 0.4 V of overshoot on the ring.
+     - ``rectifier`` at every corner (row x_overshoot); ``stage`` prints
+       the same figure.
+   * - The calibration aimed at a reverse current
+     - tt: the sense branch tripped 50 mV below VRECT, so LATE read 1 only
+       above about 1.5 mA of reverse current
+     - serious
+     - The sense branch now trips at VRECT, so the latch judges against the
+       current zero.
+     - ``rectifier`` at every corner (rows qrev_max, qrev_mismatch).
+   * - A lossy asymmetric mode
+     - tt: RFP fell to -0.48 V and the two half-cycles differed
+     - serious
+     - Follows from the fixes above; the larger clamps hold the coil
+       terminals.
+     - ``rectifier`` at every corner (row vrf_low); qrev_mismatch.
+   * - slow_cold never started
+     - slow_cold, 1.0 V: the start-up mode stopped short of the POR release
+     - serious
+     - The larger stage lifts the start-up level. The POR release is to
+       move below it with at least 150 mV of hysteresis.
+     - ``rectifier`` at slow_cold (rows cal_cycles, settle_cycles).
+   * - A working stage exceeds 1.8 V at fast_hot, 1.1 V and 6 kOhm
+     - ideal diodes give 1.83 V there
+     - serious
+     - Pulse skipping. The limiter block holds one reference, a skip
+       comparator near 1.67 V and the shunt about 100 mV above it. SKIP
+       withholds the next set of both comparators and never cuts a pulse.
+     - ``limiter`` at every corner (rows skip_level, shunt_gap,
+       limiter_iq); ``rectifier`` at fast_hot (row vrect_max, with
+       pce_skipping printed beside it).
+   * - ``make typ`` was slow, failed and printed nothing
+     - a fresh clone: 5.6 minutes and a failing exit before any figure
+     - moderate
+     - One run at tt, 1.0 V and 3 kOhm straight through ngspice, which
+       prints VRECT, PCE and VCR and fails only when the run fails.
+     - ``make typ``.
+   * - The bias bench could not see a slow start
+     - bias: VDDA ramped over 10 us and timed from 90%, so it read 0
+     - moderate
+     - VDDA ramps in 1 us and the start is timed from VDDA crossing 0.8 V.
+     - ``bias`` at every corner (row bias_start).
+   * - Patches on patches in the comparator
+     - arm latch, 30 ns blanking, second reset path and enable delay, each
+       against one symptom
+     - moderate
+     - Open. Each path is still in the comparator; the rework that
+       removed them lost the pulse at early codes (design notes).
+     - A comparator bench is not built.
+   * - Nothing turns a pump back on after both are held off
+     - slow_cold, 0.9 V: the opposite terminal swings only about 0.43 V
+     - serious
+     - The set still comes from X crossing its own level, armed by the
+       other switch; the arm on both gates high is not built.
+     - Open: the turn-on bench at slow_cold and VDDA 0.85 V.
+   * - 50 mV of POR hysteresis is less than ripple and a missed half-cycle
+     - slow_cold, 0.9 V: VRECT creeps through the release
+     - serious
+     - The POR falls near 0.8 V from a release near 1.0 V.
+     - ``por`` (row por_release); the ripple and dip case is open.
+   * - The idle charge switch sees more than 1.8 V
+     - fast_hot, 1.1 V, 6 kOhm: X reaches the EMF peak plus VRECT/2
+     - serious
+     - The skip level sits near 1.67 V, and skipping only withholds a set.
+     - ``rectifier`` at every corner (row device_voltage).
+   * - Skipping during the search clears trim bits
+     - fast_hot, 1.1 V, 6 kOhm: 40% of pulses skipped during the low bits
+     - moderate
+     - Open. A skipped pulse makes no strobe, and a trial with fewer than
+       four strobes still clears its bit.
+     - Open: the logic bench with 40% of pulses skipped.
+   * - Skip and shunt levels 30 mV apart
+     - fast_hot: the shunt becomes the regulator
+     - moderate
+     - Both levels come from one reference and one divider, about 100 mV
+       apart.
+     - ``limiter`` at every corner (row shunt_gap); the sweep of both
+       levels from 1.60 to 1.85 V in the rectifier is open.

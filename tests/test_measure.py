@@ -146,3 +146,13 @@ def test_main_reads_files(tmp_path):
     assert measure.main(["measure", str(tmp_path)]) == 0
     (tmp_path / "rectifier.params").write_text("rload = 3000\n")
     assert measure.main(["measure", str(tmp_path)]) == 1
+
+
+def test_device_vmax_known_and_both_sides():
+    # X1 - RFN peaks at VRECT + 0.02 + 0.5 V in the known bench
+    assert measure.figures(bench(), vdd=1.0)["dev_vmax"] == pytest.approx(1.72, abs=2e-3)
+    for side, other in (("v(xdut.x1)", "v(xdut.x2)"), ("v(xdut.x2)", "v(xdut.x1)")):
+        waves = bench()
+        waves[side] = waves[side] + 0.1
+        waves[other] = waves[other] - 0.1
+        assert measure.figures(waves, vdd=1.0)["dev_vmax"] == pytest.approx(1.82, abs=2e-3)
