@@ -48,10 +48,10 @@ CL load 0 500p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(rfp) v(rfn) v(xdut.x1) v(xdut.x2) v(done) v(xdut.rstn) i(vcoil) i(vpin) i(vddam) i(vload)
+save v(out) v(rfp) v(rfn) v(xdut.x1) v(xdut.x2) v(done) v(xdut.rstn) i(vcoil) i(vpin) i(vddam) i(vload) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)
 echo "vdd = $&emf_amplitude" > rectifier.params
 echo "rload = $&load_ohm" >> rectifier.params
 tran 0.5n $&tstop 0 0.5n
-wrdata rectifier.txt v(out) v(rfp) v(rfn) v(xdut.x1) v(xdut.x2) v(done) v(xdut.rstn) i(vcoil) i(vpin) i(vddam) i(vload)
+wrdata rectifier.txt v(out) v(rfp) v(rfn) v(xdut.x1) v(xdut.x2) v(done) v(xdut.rstn) i(vcoil) i(vpin) i(vddam) i(vload) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)
 .endc
 .end

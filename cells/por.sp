@@ -4,16 +4,17 @@
 
 * divider, drawn as serpentines of 0.35 um high-resistance poly
 * The release level is the threshold gap of the pair (about 120 mV) times the
-* whole divider over the tap difference T2 - T1 (2855 over 395 um), so only the
-* ratio matters. It sits at 0.86 to 0.90 V, at least 80 mV under the 0.98 V that
-* the start-up mode reaches at slow_cold and 0.9 V.
-XRA VDDA T2 VSS sky130_fd_pr__res_high_po_0p35 l=447
+* whole divider over the tap difference T2 - T1 (2638 over 395 um), so only the
+* ratio matters. It sits at 0.80 to 0.83 V, under the 0.88 V that the start-up
+* mode reaches at fast_hot and 1.0 V, where the lvt PMOS pairs stop near
+* 2|Vtp|, and under the 0.97 V at slow_cold and 0.9 V.
+XRA VDDA T2 VSS sky130_fd_pr__res_high_po_0p35 l=200
 XRB T2 T1 VSS sky130_fd_pr__res_high_po_0p35 l=395
 XRC T1 H VSS sky130_fd_pr__res_high_po_0p35 l=1693
-XRH H VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
+XRH H VSS VSS sky130_fd_pr__res_high_po_0p35 l=350
 
 * hysteresis
-* Shorts XRH once RSTN is high, which takes the falling level to 0.66 to 0.74 V.
+* Shorts XRH once RSTN is high, which takes the falling level to 0.59 to 0.67 V.
 * The comparator itself trips late on a falling ramp at slow_cold (about 80 mV
 * at 60 mV/us), so XRH is set by the slow_cold floor and the fast_hot gap.
 XH H RSTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

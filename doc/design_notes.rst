@@ -119,3 +119,68 @@ its 16 cycles. The start-up mode carries VRECT above 1 V in that time. The
 tt run of ``signoff sim`` then released at 0.87 V and settled at 1.03 V. The
 mismatch samples still spread from 0.82 to 1.10 V, so the operating mode
 after calibration is not yet robust; see ``signoff/pending``.
+
+Stage reference and the ideal control
+-------------------------------------
+
+``benches/stage.sp`` drives the power stage with behavioural set and reset
+states and 20 Ohm switches to VRECT, so the gate charge is paid from the
+output as in the IP. The first version of its control set a pump whenever X
+rose through VRECT and held it for 8 ns. VRECT then landed anywhere from
+0.66 to 1.42 V for small changes of the delays, because a set on the ring of
+the dead interval returns charge until the coil current reverses, and a
+pump that was armed only after X fell 0.25 V below VRECT missed whole
+pulses once X rang back up. The committed control arms a pump once both
+gates have been off for 4 ns, sets it 0.5 ns after X crosses VRECT and
+resets it 1 ns after X falls back, with 1.5 ns of blanking. The blanking has
+to outlast the reset delay, or the reset acts on X from before the turn-on.
+This gave 72.8% at tt and 60.5% at slow_cold on the first-build stage, and
+it still leaves 0.2 to 0.4 V of overshoot on the ring, so the own overshoot
+row is not met even by the reference.
+
+Stage resized on the reference
+------------------------------
+
+The clamps went from 120 to 560 um, the charge pair from 160 to 480 um and
+the pumps from 120 to 80 um, with the flying capacitors unchanged. The
+reference at slow_cold and 1.0 V rose from 60.5% to 74.5% (``signoff sim``,
+stage, slow_cold). The clamps are driven by the coil terminals, so their
+size costs no gate drive. The gate net of each side is 0.44 to 0.64 pF,
+nearly all of it the charge switch. Smaller flying capacitors cost PCE at
+tt (75.5% at 20 pF against 83.2% at 57 pF on the reference), and lvt pumps
+returned 20 to 30% of the pump charge. With the first-build comparators and
+the sense branch moved to VRECT, the whole IP went from 1.05 V and 53.4% to
+1.58 V and 76.0% at tt, 1.0 V and 3 kOhm (``signoff sim`` rectifier, tt).
+
+Armed set with a fresh crossing
+-------------------------------
+
+A comparator was built with the arm set by both gates off and X below the
+set level, a 4 ns blanking from the set and no second reset path. At early
+codes the trimmed level lies above I Ron at the start of conduction, so the
+reset came right after the blanking. X then rose into the body diode and
+could not re-arm, since it never fell below the set level, and the rest of
+the pulse went through the body diode. VRECT fell to 0.60 V at every code
+(fixed-code core runs at tt, codes 0, 4 and 8). The first-build comparator
+was kept.
+
+Fast turn-on from the set branch
+--------------------------------
+
+The set branch was made four times stronger and its output drove an 8 um
+pull-down on the gate directly, enabled while armed, with the driver's
+pull-up released to a keeper. The turn-on then waited for no logic. It lost
+at every corner: PCE fell from 73.2% to 40.1% at tt and code 4. While armed
+the gate rests on the keeper, and X2 falling through the 480 um charge
+switch pulled G1 down by 0.5 V, so the pump opened backwards in the wrong
+half. At tt and code 8 the overshoot did not improve, because the set still
+waits for the other switch's late turn-off. The change was removed.
+
+lvt gate driver
+---------------
+
+At slow_cold and 0.9 V the gate stays near VDDA for about 3 ns after the
+set, and the comparators lose to the start-up mode, so VRECT slides from
+0.97 V to 0.5 V after the handover at every code (fixed-code core runs,
+ss, 0 C, codes 0 to 12). Making the whole driver lvt did not help there
+(0.49 V) and lowered tt from 73.2% to 70.7% at code 4, so it was removed.
