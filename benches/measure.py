@@ -14,7 +14,7 @@ NEVER = 9999.0
 
 COLUMNS = ("time", "v(out)", "v(rfp)", "v(rfn)", "v(xdut.x1)", "v(xdut.x2)",
            "v(done)", "v(xdut.rstn)", "i(vcoil)", "i(vpin)", "i(vddam)",
-           "i(vload)")
+           "i(vload)") + tuple(f"v(xdut.t{side}_{bit})" for side in (1, 2) for bit in range(4))
 
 
 class MeasureError(Exception):
@@ -111,6 +111,16 @@ def reverse_share(time, current, start, stop):
     return reverse / forward
 
 
+def final_code(waves, side):
+    """Trim code of one comparator at the end of the run, MSB first in the bits."""
+    vdda = waves["v(out)"][-1]
+    code = 0
+    for bit in range(3, -1, -1):
+        level = waves[f"v(xdut.t{side}_{bit})"][-1]
+        code = 2 * code + (1 if level > 0.5 * vdda else 0)
+    return code
+
+
 def device_vmax(waves, keep):
     """Largest voltage across any power device: clamps, charge and pump switches."""
     x1, x2 = waves["v(xdut.x1)"], waves["v(xdut.x2)"]
@@ -148,6 +158,9 @@ def figures(waves, vdd, frequency=FREQUENCY):
         "pin_uw": 1e6 * p_in,
         "pout_uw": 1e6 * p_out,
     }
+
+    result["code1"] = float(final_code(waves, 1))
+    result["code2"] = float(final_code(waves, 2))
 
     # cycle counts from reset release
     release = release_time(time, waves["v(xdut.rstn)"], vrect)

@@ -184,3 +184,60 @@ set, and the comparators lose to the start-up mode, so VRECT slides from
 0.97 V to 0.5 V after the handover at every code (fixed-code core runs,
 ss, 0 C, codes 0 to 12). Making the whole driver lvt did not help there
 (0.49 V) and lowered tt from 73.2% to 70.7% at code 4, so it was removed.
+
+Set path at slow_cold and 0.84 V
+--------------------------------
+
+With SKIP first added as a third input of the set NOR, three minimum PMOS
+in series at 0.84 V and ss, 0 C made the set path take 10 ns from X
+crossing its level to the gate falling. SKIP now enters the arm NAND, which
+settles ahead of the edge, and the set NOR is back to two inputs with 2 um
+PMOS. At tt and code 4 this raised the fixed-code core from 73.4% to 74.9%
+(fixed-code core runs, tt).
+
+slow_cold at 0.9 V after the handover
+-------------------------------------
+
+At slow_cold, 0.9 V and 3 kOhm the start-up mode holds VRECT near 0.93 V,
+and the comparators take over there. Their set still takes several ns at
+that VDDA, so each half-cycle starts in the pump's body diode, the
+comparators lose to the start-up mode, and VRECT slides to 0.5 V within
+about 1.5 us whatever the code (fixed-code core runs, ss, 0 C, codes 0 to
+12, handover at 2.8 and 3.8 us; ``signoff sim`` rectifier, slow_cold,
+0.9 V). Three changes were tried against it, each recorded above: the lvt
+driver, the fast turn-on from the set branch, and the wider set NOR with
+SKIP moved off the set path. None kept VRECT up, so cal_cycles,
+settle_cycles and vrect at slow_cold and 0.9 V stay open. The same corner
+at 1.0 V works, because the POR releases during the EMF ramp and the
+comparators climb with it (1.33 V, 65.5%, ``signoff sim`` rectifier,
+slow_cold, 1.0 V).
+
+Enable gated by RSTN
+--------------------
+
+When the POR fell after that collapse, VRECT stayed at 0.5 V instead of
+climbing again in the start-up mode. The enable delay node is cleared by an
+inverter on EN, which no longer switches below about 0.6 V at ss, 0 C, so
+the internal enable stayed high and the gates stayed with the drivers. The
+internal enable is now NOR(EDI, ENB), so RSTN low takes the gates back to
+the start-up mode directly.
+
+POR release below the start-up level at fast_hot
+------------------------------------------------
+
+The start-up mode stops near 2|Vtp|, which at fast_hot and 1.0 V is only
+0.88 V, so with the release at 0.90 V the POR never released there and the
+IP stayed in the start-up mode at 0.88 V and 27% (``signoff run``,
+fast_hot, 1.0 V). The divider now releases at 0.80 to 0.83 V and falls at
+0.59 to 0.67 V. With it, fast_hot at 1.0 V gives 1.57 V and 71.5%
+(``signoff sim`` rectifier, fast_hot, 1.0 V), and slow_cold at 1.0 V
+releases during the EMF ramp.
+
+Gate drive and the charge pair
+------------------------------
+
+With the 480 um charge pair the VDDA current at tt was 60.2 uA, just over
+the specification's 60 uA, nearly all of it gate drive at VRECT near
+1.58 V. At 320 um the fixed-code core at tt draws 48.7 uA instead of
+55.2 uA at the same PCE, and the stage reference at slow_cold stays at
+72.9% (stage and fixed-code core runs).

@@ -33,6 +33,9 @@ def bench(cycles=60, points=400, release_cycle=10.0, done_cycle=54.0,
     x1 = vrect + 0.02 * np.sin(phase)
     x2 = vrect - 0.02 * np.sin(phase)
     rstn = np.where(time >= release_cycle * T, out, 0.0)
+    # codes 10 and 5 at the end of the run
+    bits = {f"v(xdut.t1_{bit})": np.full_like(time, out[-1] * ((10 >> bit) & 1)) for bit in range(4)}
+    bits.update({f"v(xdut.t2_{bit})": np.full_like(time, out[-1] * ((5 >> bit) & 1)) for bit in range(4)})
     done = np.where(time >= done_cycle * T, out, 0.0)
     return {
         "time": time, "v(out)": out, "v(rfp)": rfp, "v(rfn)": rfn,
@@ -40,6 +43,7 @@ def bench(cycles=60, points=400, release_cycle=10.0, done_cycle=54.0,
         "v(done)": done, "v(xdut.rstn)": rstn, "i(vcoil)": coil,
         "i(vpin)": pin, "i(vddam)": np.full_like(time, iq),
         "i(vload)": out / load,
+        **bits,
     }
 
 
@@ -156,3 +160,8 @@ def test_device_vmax_known_and_both_sides():
         waves[side] = waves[side] + 0.1
         waves[other] = waves[other] - 0.1
         assert measure.figures(waves, vdd=1.0)["dev_vmax"] == pytest.approx(1.82, abs=2e-3)
+
+
+def test_final_codes_keep_bit_order():
+    result = measure.figures(bench(), vdd=1.0)
+    assert (result["code1"], result["code2"]) == (10.0, 5.0)
