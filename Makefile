@@ -10,7 +10,7 @@ ifneq ($(AMP),)
 AT := --at vdd=$(AMP)
 endif
 
-.PHONY: all vvp typ startup corners rtl flow pytest signoff test clean
+.PHONY: all vvp typ code stage startup corners rtl flow pytest signoff test clean
 
 all: vvp
 
@@ -26,6 +26,22 @@ typ: vvp
 	cd $(TYP) && ngspice -b rectifier.sp > rectifier.log 2>&1
 	$(PYTHON) benches/measure.py $(TYP) > $(TYP)/figures.txt
 	@grep -E '^(vrect|pce_pct|vcr_pct) =' $(TYP)/figures.txt
+
+# The core at one held trim code, at tt, with the start-up mode until 3 us.
+CODE ?= 8
+CODEDIR := build/code$(CODE)
+code:
+	rm -rf $(CODEDIR) && mkdir -p $(CODEDIR)
+	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' benches/fixed_code.sp > $(CODEDIR)/fixed_code.sp
+	sed -i '/^\.control/i .param code=$(CODE)' $(CODEDIR)/fixed_code.sp
+	cd $(CODEDIR) && ngspice -b fixed_code.sp > fixed_code.log 2>&1
+	@grep -E '^(vrect|pce_pct|qrev_pct|x_overshoot_v|vrf_min|iq_ua) =' $(CODEDIR)/fixed_code.log
+
+# the power stage under ideal gate timing at every corner, 1.0 V
+stage:
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) stage --corner $$corner --at vdd=1.0 || exit 1; \
+	done
 
 # coil ramped from zero stored energy: reset release, calibration done, VRECT settled
 startup: vvp

@@ -111,26 +111,22 @@ XA2P1 A2M AS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24
 XA2P2 ARMB ARM A2M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XA2N1 ARMB AS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XA2N2 ARMB ARM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* ARMN = NAND3(ARM, GO, SKIPB). The set waits while the other switch
-* conducts, so the two pump switches never overlap, and while VRECT is above
-* the skip level. SKIP is taken here, off the turn-on path, and only withholds
-* a set; it never cuts a pulse in progress.
-XA5P SKIPB SKIP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XA5N SKIPB SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* ARMN = NAND(ARM, GO). The set waits while the other switch conducts, so the
+* two pump switches never overlap.
 XA3P1 ARMN ARM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XA3P2 ARMN GO VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XA3P3 ARMN SKIPB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XA3N1 ARMN ARM A3M VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XA3N2 A3M GO A3M2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XA3N3 A3M2 SKIPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XA3N2 A3M GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
-* Set S = NOR(ONB, ARMN): X above the set level while armed. The PMOS are
-* wide because S sits on the turn-on path, which at slow_cold and 0.84 V took
-* 10 ns from X crossing to the gate falling (fixed-code core run, ss, 0 C).
-XS1P1 S1M ONB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XS1P2 S ARMN S1M VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Set S = NOR(ONB, ARMN, SKIP): X above the set level, armed, other switch
+* off and VRECT below the skip level. SKIP only withholds a set and never
+* cuts a pulse in progress.
+XS1P1 S1M ONB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XS1P2 S2M ARMN S1M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XS1P3 S SKIP S2M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XS1N1 S ONB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS1N2 S ARMN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS1N3 S SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Reset R = NAND(NAND(OFB, QD), NAND(SNB, QF), EN). The trimmed level acts
 * after blanking. X below VRECT once the switch has been on for QF (about

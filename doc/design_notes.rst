@@ -134,9 +134,10 @@ pulses once X rang back up. The committed control arms a pump once both
 gates have been off for 4 ns, sets it 0.5 ns after X crosses VRECT and
 resets it 1 ns after X falls back, with 1.5 ns of blanking. The blanking has
 to outlast the reset delay, or the reset acts on X from before the turn-on.
-This gave 72.8% at tt and 60.5% at slow_cold on the first-build stage, and
-it still leaves 0.2 to 0.4 V of overshoot on the ring, so the own overshoot
-row is not met even by the reference.
+This gave 72.8% at tt and 60.5% at slow_cold on the first-build stage with
+0.38 V of overshoot on the ring. On the resized stage the same control
+leaves 0.26 to 0.29 V, just inside the own row's 0.3 V (``signoff sim``
+stage at each corner).
 
 Stage resized on the reference
 ------------------------------
@@ -188,12 +189,16 @@ ss, 0 C, codes 0 to 12). Making the whole driver lvt did not help there
 Set path at slow_cold and 0.84 V
 --------------------------------
 
-With SKIP first added as a third input of the set NOR, three minimum PMOS
-in series at 0.84 V and ss, 0 C made the set path take 10 ns from X
-crossing its level to the gate falling. SKIP now enters the arm NAND, which
-settles ahead of the edge, and the set NOR is back to two inputs with 2 um
-PMOS. At tt and code 4 this raised the fixed-code core from 73.4% to 74.9%
-(fixed-code core runs, tt).
+SKIP enters the set NOR as a third input, so three minimum PMOS in series
+sit on the turn-on path, and at 0.84 V and ss, 0 C the set took 10 ns from
+X crossing its level to the gate falling (fixed-code core run, ss, 0 C).
+Moving SKIP into the arm NAND, which settles ahead of the edge, with a
+two-input set NOR of 2 um PMOS, raised the fixed-code core at tt and code 4
+from 73.4% to 74.9%, but did not keep slow_cold at 0.9 V up, and the whole
+IP at fast_hot and 1.0 V then settled in the lossy asymmetric mode at
+1.07 V and 38.3% (``signoff run``). With the three-input NOR the same point
+gives 1.58 V and 66.8% (``signoff sim`` rectifier, fast_hot, 1.0 V), so the
+three-input NOR stays.
 
 slow_cold at 0.9 V after the handover
 -------------------------------------
@@ -204,9 +209,9 @@ that VDDA, so each half-cycle starts in the pump's body diode, the
 comparators lose to the start-up mode, and VRECT slides to 0.5 V within
 about 1.5 us whatever the code (fixed-code core runs, ss, 0 C, codes 0 to
 12, handover at 2.8 and 3.8 us; ``signoff sim`` rectifier, slow_cold,
-0.9 V). Three changes were tried against it, each recorded above: the lvt
-driver, the fast turn-on from the set branch, and the wider set NOR with
-SKIP moved off the set path. None kept VRECT up, so cal_cycles,
+0.9 V). Three changes were tried against it, each recorded in these notes:
+the lvt driver, the fast turn-on from the set branch, and the wider set NOR
+with SKIP moved off the set path. None kept VRECT up, so cal_cycles,
 settle_cycles and vrect at slow_cold and 0.9 V stay open. The same corner
 at 1.0 V works, because the POR releases during the EMF ramp and the
 comparators climb with it (1.33 V, 65.5%, ``signoff sim`` rectifier,

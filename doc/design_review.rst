@@ -200,8 +200,8 @@ run by hand).
        and the set comes about 3 ns late, so X overshoots by 0.6 V
      - serious
      - Open. An armed set with a fresh-crossing arm was built and dropped
-       (see the design notes). Even the ideal set of 0.5 ns in ``stage``
-       leaves 0.2 to 0.4 V of overshoot on the ring.
+       (see the design notes). The ideal set of 0.5 ns in ``stage``
+       leaves 0.26 to 0.29 V on the resized stage.
      - ``rectifier`` at every corner (row x_overshoot); ``stage`` prints
        the same figure.
    * - The calibration aimed at a reverse current
@@ -220,9 +220,13 @@ run by hand).
    * - slow_cold never started
      - slow_cold, 1.0 V: the start-up mode stopped short of the POR release
      - serious
-     - The larger stage lifts the start-up level. The POR release is to
-       move below it with at least 150 mV of hysteresis.
-     - ``rectifier`` at slow_cold (rows cal_cycles, settle_cycles).
+     - The larger stage lifts the start-up level, and the POR releases at
+       0.80 V there, so at 1.0 V it releases during the EMF ramp and the IP
+       reaches 1.33 V and 65.5%. At 0.9 V the comparators take over near
+       0.93 V, lose to the start-up mode and the IP cycles through reset;
+       that case is open.
+     - ``rectifier`` at slow_cold (rows vrect_min, pce_min, cal_cycles,
+       settle_cycles).
    * - A working stage exceeds 1.8 V at fast_hot, 1.1 V and 6 kOhm
      - ideal diodes give 1.83 V there
      - serious
@@ -259,12 +263,17 @@ run by hand).
    * - 50 mV of POR hysteresis is less than ripple and a missed half-cycle
      - slow_cold, 0.9 V: VRECT creeps through the release
      - serious
-     - The POR falls near 0.8 V from a release near 1.0 V.
-     - ``por`` (row por_release); the ripple and dip case is open.
+     - The POR releases at 0.80 to 0.83 V and falls at 0.59 to 0.67 V, at
+       least 150 mV lower at every corner. RSTN low takes the gates back to
+       the start-up mode at once, whatever the enable delay holds.
+     - ``por`` at every corner (rows por_release, por_hysteresis, and
+       por_ripple with 24 mV of ripple and one 50 mV, 37 ns dip).
    * - The idle charge switch sees more than 1.8 V
      - fast_hot, 1.1 V, 6 kOhm: X reaches the EMF peak plus VRECT/2
      - serious
      - The skip level sits near 1.67 V, and skipping only withholds a set.
+       At fast_hot, 1.1 V and 3 kOhm the peak is still 2.12 V, because X
+       overshoots VRECT at turn-on; open with the turn-on.
      - ``rectifier`` at every corner (row device_voltage).
    * - Skipping during the search clears trim bits
      - fast_hot, 1.1 V, 6 kOhm: 40% of pulses skipped during the low bits

@@ -2,11 +2,10 @@
 
 iroboost is a 13.56 MHz single-stage voltage-boosting active rectifier for
 SKY130, the AC-DC front end of an inductively powered neural implant. From a
-1 V coil amplitude it delivers about 1.0 to 1.3 V DC at typical, depending on
-the mode that the stage settles in after calibration. It has no supply of its own:
-the comparators, bias, power-on reset and calibration logic all run from the
-rectified output, and the comparators are trimmed by a short calibration
-after every power-up.
+1 V coil amplitude it delivers about 1.56 V DC into 3 kOhm at typical. It has
+no supply of its own: the comparators, bias, power-on reset, limiter and
+calibration logic all run from the rectified output, and the comparators are
+trimmed by a short calibration after every power-up.
 
 The power stage follows the single-stage voltage-boosting rectifier of
 Hosseini, Maghami, Amiri and Sawan (Electronics 12(14), 2023, Section 3). A
@@ -14,7 +13,9 @@ gate cross-coupled NMOS pair clamps one coil terminal while two flying
 capacitors are charged from the other terminal and stacked on it, so VRECT
 can exceed the coil amplitude. Two common-gate comparators time the PMOS pump
 switches, and their turn-off levels are trimmed against a sense latch that
-tells whether each switch opened before or after its current reversed.
+tells whether each switch opened before or after its current reached zero.
+Above about 1.67 V the comparators skip pump pulses, and a shunt about
+100 mV higher catches fast transients.
 
 ## Block diagram
 
@@ -23,44 +24,66 @@ tells whether each switch opened before or after its current reversed.
  RFP o-----------------| power_stage:  Mn1 Mn2  Mp1..Mp4  CFly1 CFly2       |---o VRECT --> load (bench)
  RFN o-----------------|        X1, X2 |        ^ G1, G2                   |       3 kOhm || 500 pF
                        | comparator 1, comparator 2 (4-bit trim each)      |
-                       +---------------|--------^---------------^----------+
-                                       |        | IB            | trim codes
-                        sense_latch x2 <        bias            |
-                                 | LATE, TOGGLE                 |
- CLK o----------------------> cal_io / iroboost_cal ------------+---o DONE
-                               ^ RSTN
-                              por      limiter        (all from VDDA, tied to VRECT)
+                       +------|--------|--------^---------^-------^--------+
+                              | SN     | IB     | trim    | SKIP  | RSTN
+                   sense_latch x2      bias     |         |       |
+                              | LATE, TOGGLE    |      limiter    |
+ CLK o----------------------> cal_io / iroboost_cal -------+--------+---o DONE
+                               ^ RSTN                            |
+                              por ---------------------------------+
+                                            (all from VDDA, tied to VRECT)
 ```
 
 ## Results
 
-All figures are schematic transistor-level figures (no layout is drawn yet)
-with the calibration logic co-simulated in ngspice through d_cosim. The
-signoff run that made them is named in the last column.
+All figures are schematic transistor-level figures with the calibration logic
+co-simulated in ngspice through d_cosim; no layout is drawn yet. They come
+from `signoff run signoff/iroboost.toml` on the tree of this commit, whose
+report CI prints again.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.03 | 0.57 | 0.90 | met at tt only |
-| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 49.8 | 29.7 | 35.3 | not met |
-| VCR at 1.0 V, 3 kOhm (%) | | 103 | 57 | 90 | |
-| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.45 | met |
-| reverse charge at the corner's own amplitude (%) | at most 5 | 17.8 | 1.2 | 2.2 | not met at tt |
-| reverse charge, five mismatch samples at tt (%) | at most 5 | 8.7 to 22.5 | | | not met |
-| cycles from reset release to DONE | at most 150 | 36 | never | 40 | not met at slow_cold |
-| cycles from reset release to VRECT settled | at most 150 | 89 | never | 48 | not met at slow_cold |
-| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 24.1 | | | met |
-| bias start-up (us) | at most 2 | 0 | 0 | 0 | met |
+| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.57 | 1.33 | 1.47 | met on the schematic |
+| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.7 | 65.5 | 67.7 | met on the schematic |
+| VCR at 1.0 V, 3 kOhm (%) | | 157 | 133 | 146 | |
+| power stage under ideal gate timing, 1.0 V, 3 kOhm (%) | at least 70 at slow_cold | 82.8 | 72.1 | 86.5 | met |
+| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.59 | met |
+| PCE at 1.1 V, 6 kOhm, fast_hot (%) | printed | | | 56.0 | |
+| reverse charge at the corner's own amplitude (%) | at most 5 | 5.2 | 1.6 | 10.3 | not met |
+| reverse charge, five mismatch samples at tt (%) | at most 5 | 5.9 to 15.7 | | | not met |
+| cycles from reset release to DONE | at most 150 | 39 | never | 40 | not met at slow_cold |
+| cycles from reset release to VRECT settled | at most 150 | 35 | 1 | 57 | met as measured |
+| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 52.9 | | | met |
+| X above VRECT at turn-on (V) | at most 0.3 | 0.30 | 0.25 | 0.59 | not met |
+| lowest coil terminal (V) | at least -0.25 | -0.06 | -0.07 | -0.19 | met |
+| largest voltage on a power device (V) | at most 1.95 | 1.87 | 1.18 | 2.12 | not met at fast_hot |
+| bias start-up from VDDA at 0.8 V (us) | at most 2 | 0.24 | 0.54 | | met |
+| POR release and falling level (V) | release 0.75 to 0.85, 150 mV apart | | 0.80, 0.60 | 0.83, 0.67 | met |
+| skip level, shunt onset above it | 1.60 to 1.72 V, at least 80 mV | | 1.68 V | 1.67 V, 101 mV | met |
 | calibration logic testbench failures | 0 | 0 | | | met |
 | logic flow violations, worst slack (ns) | 0, at least 0 | 0, 0.10 | | | met |
-| logic power from the flow, estimate (uW) | | 0.65 | | | |
-| POR release on a slow ramp (V) | 0.9 to 1.05 | 1.00 | 0.97 | 1.02 | met |
 
 The tt, slow_cold and fast_hot columns are the corners' own amplitudes (1.0,
-0.9 and 1.1 V) except in the rows that name 1.0 V. All of them come from
-`signoff run signoff/iroboost.toml` on the tree of this commit, whose report
-CI prints again. The model rows (the model's worst PCE and its agreement
-with the transistors) are not measured, because the model is not built. The
-stretch row (PCE of at least 80% at tt) reads 49.8%.
+0.9 and 1.1 V) except in the rows that name 1.0 V. At slow_cold and 0.9 V
+the comparators lose to the start-up mode after the handover, VRECT slides
+to the POR's falling level and the IP cycles through reset, so DONE never
+rises there. The settling figure of that run counts from its last release
+and means little. Two of the five mismatch samples at tt settle in a lossy
+mode near 0.88 V. The stretch row (PCE of at least 80% at tt) reads 74.7%.
+The model rows are not measured, because the model is not built.
+
+At tt, 1.0 V and 3 kOhm the whole IP gives 74.7% against 82.8% for the
+same stage under ideal gate timing (`benches/stage.sp`), a gap of 8.1
+points, both from the same signoff run:
+
+| term | whole IP | stage reference | points |
+|---|---|---|---|
+| control power: VDDA current times VRECT, over input power | 83 uW of 1093 uW (7.6%) | gate charge only, about 28 uW of 929 uW (3.0%) | 4.6 |
+| timing: body diode at each late turn-on (X 0.30 V above VRECT against 0.26 V) and reverse charge (5.2% against 4.2%) | | | 3.5 |
+
+The reference's gate charge is an estimate, 2 x 0.45 pF x 1.52 V x
+13.56 MHz, with the gate-net capacitance taken from a charge measurement on
+the stage. The timing term is the remainder.
 
 Every row that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending` with its reason and best figure.
@@ -92,7 +115,9 @@ the pytest tests.
 
 | target | what it does |
 |---|---|
-| `make typ` | the whole rectifier at typical, printing VRECT, PCE and VCR |
+| `make typ` | one run of the whole rectifier at tt, 1.0 V and 3 kOhm, printing VRECT, PCE and VCR; it fails only when the run fails |
+| `make code CODE=8` | the core at one held trim code at tt, printing VRECT, PCE, reverse charge, overshoot and VDDA current |
+| `make stage` | the power stage under ideal gate timing at every corner, the reference for the control |
 | `make startup CORNER=slow_cold` | the coil ramped from zero stored energy, printing reset release (`release_us`), calibration done (`done_us`) and VRECT settled (`settle_us`) |
 | `make corners AMP=0.9` | the whole rectifier at every corner, then five fixed-seed mismatch samples at typical |
 | `make rtl` | the calibration logic's self-checking testbench in Icarus |
@@ -105,9 +130,14 @@ listed in `signoff/pending`.
 ## Run times
 
 One whole-circuit run of `benches/rectifier.sp` (130 input cycles, 9.6 us)
-took 3 minutes 37 seconds of CPU on one core at tt, run alone. The whole `signoff run`, with 12 rectifier
-runs on 8 cores, took 8.6 minutes of wall time (48.6 minutes of CPU), and
-the flow about 1.5 minutes of it. `.ci/run` in a fresh clone with an empty HOME, installs included, took 8.8 minutes on 8 cores.
+took 6 minutes 34 seconds on one core at tt, run alone through `make typ`,
+which misses the 5-minute aim; the larger power stage made it slower, and
+it is listed in `signoff/pending`. `make typ` reads 1.572 V, 75.0% and
+157.2%, a little off the sign-off run's 1.565 V and 74.7%, because it
+loads the kit's library and the cells itself. The whole `signoff run`, with
+12 rectifier runs on 8 cores, took 13.1 minutes of wall time (74 minutes
+of CPU). A stage bench run takes about 7 seconds and a fixed-code core run
+about 90 seconds.
 
 ## Files
 
@@ -115,7 +145,7 @@ the flow about 1.5 minutes of it. `.ci/run` in a fresh clone with an empty HOME,
 |---|---|
 | cells/ | one subcircuit a file: power_stage, comparator, core, bias, por, limiter, sense_latch, cal_io, iroboost |
 | rtl/ | iroboost_cal.sv, its testbench and the d_cosim smoke deck |
-| benches/ | the ngspice decks and the rectifier's measurement script |
+| benches/ | the ngspice decks (rectifier, stage, fixed_code, bias, por, limiter) and the rectifier's measurement script |
 | flow/ | the OpenROAD configuration and script for the logic |
 | tools/ | gm/ID and delay table generators, with their tables |
 | signoff/ | iroboost.toml, the locked limits and the pending list |
