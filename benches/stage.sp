@@ -98,13 +98,15 @@ BFWD fwd 0 V = max(i(vpin), 0)
 BREV rev 0 V = max(-i(vpin), 0)
 BPIN pin 0 V = v(rfp, rfn)*i(vcoil)
 BPOUT pout 0 V = v(out)*i(vload)
+* the gate drivers draw from the output between the two ammeters
+BPGATE pgate 0 V = v(out)*(i(vpin) - i(vload))
 BDEV dev 0 V = max(max(max(v(x1, rfn), v(x2, rfp)), max(v(out, x1), v(out, x2))), max(max(v(rfp), v(rfn)), max(v(x1, out), v(x2, out))))
 BOVER over 0 V = max(v(x1), v(x2)) - v(out)
 BRFMIN rfmin 0 V = min(v(rfp), v(rfn))
 
 .control
 set num_threads=1
-save v(out) v(fwd) v(rev) v(pin) v(pout) v(dev) v(over) v(rfmin)
+save v(out) v(fwd) v(rev) v(pin) v(pout) v(pgate) v(dev) v(over) v(rfmin)
 tran 0.1n $&tstop 0 0.2n
 let vrect = 0
 let pce_pct = 0
@@ -115,6 +117,7 @@ let vrf_min = -9
 meas tran vr avg v(out) from=$&tstart to=$&tstop
 meas tran pi avg v(pin) from=$&tstart to=$&tstop
 meas tran po avg v(pout) from=$&tstart to=$&tstop
+meas tran pg avg v(pgate) from=$&tstart to=$&tstop
 meas tran qf integ v(fwd) from=$&tstart to=$&tstop
 meas tran qr integ v(rev) from=$&tstart to=$&tstop
 meas tran dv max v(dev) from=$&tstart to=$&tstop
@@ -127,6 +130,7 @@ let dev_vmax = dv
 let x_overshoot_v = ov
 let vrf_min = rm
 let pin_uw = pi*1e6
-print vrect pce_pct qrev_pct dev_vmax x_overshoot_v vrf_min pin_uw
+let gate_uw = pg*1e6
+print vrect pce_pct qrev_pct dev_vmax x_overshoot_v vrf_min pin_uw gate_uw
 .endc
 .end

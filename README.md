@@ -74,16 +74,19 @@ The model rows are not measured, because the model is not built.
 
 At tt, 1.0 V and 3 kOhm the whole IP gives 74.7% against 82.8% for the
 same stage under ideal gate timing (`benches/stage.sp`), a gap of 8.1
-points, both from the same signoff run:
+points. The IP's figures come from the signoff run, the reference's from
+`signoff sim signoff/iroboost.toml stage --corner tt --at vdd=1.0`:
 
 | term | whole IP | stage reference | points |
 |---|---|---|---|
-| control power: VDDA current times VRECT, over input power | 83 uW of 1093 uW (7.6%) | gate charge only, about 28 uW of 929 uW (3.0%) | 4.6 |
-| timing: body diode at each late turn-on (X 0.30 V above VRECT against 0.26 V) and reverse charge (5.2% against 4.2%) | | | 3.5 |
+| control power over input power | VDDA current times VRECT, 83 uW of 1093 uW (7.6%) | gate drive from VRECT, 52 uW of 928 uW (5.6%) | 2.0 |
+| timing and reverse charge | late turn-on into the body diode, X 0.30 V above VRECT; reverse charge 5.2% | set 0.5 ns after X crosses VRECT, X 0.25 V above it; reverse charge 2.7 to 4.2% | 6.1 |
 
-The reference's gate charge is an estimate, 2 x 0.45 pF x 1.52 V x
-13.56 MHz, with the gate-net capacitance taken from a charge measurement on
-the stage. The timing term is the remainder.
+The timing term is the remainder. The reference's ideal control sets a pump
+on the ring of the dead interval and again on the main edge, so its gate
+drive is about twice what one pulse a half-cycle would cost, and its
+reverse-charge figure moves between 2.7 and 4.2% with the bench's node
+count alone.
 
 Every row that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending` with its reason and best figure.
