@@ -139,7 +139,9 @@ it is listed in `signoff/pending`. `make typ` reads 1.572 V, 75.0% and
 157.2%, a little off the sign-off run's 1.565 V and 74.7%, because it
 loads the kit's library and the cells itself. The whole `signoff run`, with
 12 rectifier runs on 8 cores, took 13.1 minutes of wall time (74 minutes
-of CPU). A stage bench run takes about 7 seconds and a fixed-code core run
+of CPU). `.ci/run` in a fresh clone with an empty HOME, installs included,
+took 11.7 minutes on 8 cores and ended SIGNOFF OPEN with 13 pytest tests
+passed. A stage bench run takes about 7 seconds and a fixed-code core run
 about 90 seconds.
 
 ## Files
