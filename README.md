@@ -57,9 +57,9 @@ report CI prints again.
 | X above VRECT at turn-on (V) | at most 0.3 | 0.30 | 0.25 | 0.59 | not met |
 | lowest coil terminal (V) | at least -0.25 | -0.06 | -0.07 | -0.19 | met |
 | largest voltage on a power device (V) | at most 1.95 | 1.87 | 1.18 | 2.12 | not met at fast_hot |
-| bias start-up from VDDA at 0.8 V (us) | at most 2 | 0.24 | 0.54 | | met |
-| POR release and falling level (V) | release 0.75 to 0.85, 150 mV apart | | 0.80, 0.60 | 0.83, 0.67 | met |
-| skip level, shunt onset above it | 1.60 to 1.72 V, at least 80 mV | | 1.68 V | 1.67 V, 101 mV | met |
+| bias start-up from VDDA at 0.8 V (us) | at most 2 | 0.33 | 0.54 | 0.24 | met |
+| POR release and falling level (V) | release 0.75 to 0.85, 150 mV apart | 0.82, 0.64 | 0.80, 0.59 | 0.83, 0.67 | met |
+| skip level (V), shunt onset above it (mV) | 1.60 to 1.72, at least 80 | 1.67, 105 | 1.68, 116 | 1.67, 101 | met |
 | calibration logic testbench failures | 0 | 0 | | | met |
 | logic flow violations, worst slack (ns) | 0, at least 0 | 0, 0.10 | | | met |
 
