@@ -58,13 +58,14 @@ XMOFS OFO IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58
 
 * Trim ladder. Each segment drops 1 uA times its resistance, which raises the
 * turn-off level above VRECT. A set bit shorts its segment, so code 0 (all
-* segments in, 60 mV) is the earliest turn-off and code 15 the latest.
-* 4 kOhm a step: 4 mV, about 0.4 ns at 10 mV/ns. A wider span made code 0
-* so early that VRECT fell to 0.94 V, near the POR's falling threshold.
-XR0 X XL1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.3
-XR1 XL1 XL2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
-XR2 XL2 XL3 VSS sky130_fd_pr__res_high_po w=0.35 l=16.6
-XR3 XL3 XT VSS sky130_fd_pr__res_high_po w=0.35 l=34.0
+* segments in, 75 mV) is the earliest turn-off and code 15 the latest.
+* 5 kOhm a step: 5 mV, about 0.5 ns at 10 mV/ns. With 4 mV steps the search
+* ended at codes 0 and 2 at fast_hot and 1.1 V, still late, with 10.3% of
+* reverse charge; 5 mV steps gave 6.4% (signoff sim rectifier, fast_hot).
+XR0 X XL1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
+XR1 XL1 XL2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.9
+XR2 XL2 XL3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.8
+XR3 XL3 XT VSS sky130_fd_pr__res_high_po w=0.35 l=42.5
 * shorting switches, a few hundred ohms against 4 kOhm
 XMT0 X TB0 XL1 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMT1 XL1 TB1 XL2 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58

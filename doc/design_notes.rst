@@ -246,3 +246,15 @@ the specification's 60 uA, nearly all of it gate drive at VRECT near
 1.58 V. At 320 um the fixed-code core at tt draws 48.7 uA instead of
 55.2 uA at the same PCE, and the stage reference at slow_cold stays at
 72.9% (stage and fixed-code core runs).
+
+Trim step widened to 5 mV
+-------------------------
+
+With 4 mV a step the search at fast_hot and 1.1 V ended at codes 0 and 2,
+the earliest it could reach, and the switches still opened after the
+current zero, returning 10.3% of the pump charge (``signoff run``). At
+5 mV a step, code 0 sits 75 mV above VRECT. The same point then ends at
+code 6 with 6.4% and 64.8% (``signoff sim`` rectifier, fast_hot, 1.1 V).
+At tt the search now ends at code 0 and the reverse charge stays near
+5.3%, so at tt the late turn-off is not what returns the charge; the stage
+reference itself returns 2.7 to 4.2% there.
