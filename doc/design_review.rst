@@ -272,7 +272,7 @@ run by hand).
      - fast_hot, 1.1 V, 6 kOhm: X reaches the EMF peak plus VRECT/2
      - serious
      - The skip level sits near 1.67 V, and skipping only withholds a set.
-       At fast_hot, 1.1 V and 3 kOhm the peak is still 2.12 V, because X
+       At fast_hot, 1.1 V and 3 kOhm the peak is still 2.11 V, because X
        overshoots VRECT at turn-on; open with the turn-on.
      - ``rectifier`` at every corner (row device_voltage).
    * - Skipping during the search clears trim bits

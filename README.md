@@ -43,20 +43,20 @@ report CI prints again.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.57 | 1.33 | 1.47 | met on the schematic |
-| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.7 | 65.5 | 67.7 | met on the schematic |
-| VCR at 1.0 V, 3 kOhm (%) | | 157 | 133 | 146 | |
+| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.56 | 1.33 | 1.52 | met on the schematic |
+| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.7 | 65.5 | 70.2 | met on the schematic |
+| VCR at 1.0 V, 3 kOhm (%) | | 156 | 133 | 152 | |
 | power stage under ideal gate timing, 1.0 V, 3 kOhm (%) | at least 70 at slow_cold | 82.8 | 72.1 | 86.5 | met |
 | VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.59 | met |
-| PCE at 1.1 V, 6 kOhm, fast_hot (%) | printed | | | 56.0 | |
-| reverse charge at the corner's own amplitude (%) | at most 5 | 5.2 | 1.6 | 10.3 | not met |
-| reverse charge, five mismatch samples at tt (%) | at most 5 | 5.9 to 15.7 | | | not met |
-| cycles from reset release to DONE | at most 150 | 39 | never | 40 | not met at slow_cold |
-| cycles from reset release to VRECT settled | at most 150 | 35 | 1 | 57 | met as measured |
-| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 52.9 | | | met |
-| X above VRECT at turn-on (V) | at most 0.3 | 0.30 | 0.25 | 0.59 | not met |
-| lowest coil terminal (V) | at least -0.25 | -0.06 | -0.07 | -0.19 | met |
-| largest voltage on a power device (V) | at most 1.95 | 1.87 | 1.18 | 2.12 | not met at fast_hot |
+| PCE at 1.1 V, 6 kOhm, fast_hot (%) | printed | | | 50.2 | |
+| reverse charge at the corner's own amplitude (%) | at most 5 | 5.3 | 1.6 | 6.4 | not met |
+| reverse charge, five mismatch samples at tt (%) | at most 5 | 5.8 to 18.7 | | | not met |
+| cycles from reset release to DONE | at most 150 | 37 | never | 42 | not met at slow_cold |
+| cycles from reset release to VRECT settled | at most 150 | 55 | 1 | 61 | met as measured |
+| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 52.3 | | | met |
+| X above VRECT at turn-on (V) | at most 0.3 | 0.31 | 0.25 | 0.59 | not met |
+| lowest coil terminal (V) | at least -0.25 | -0.06 | -0.07 | -0.15 | met |
+| largest voltage on a power device (V) | at most 1.95 | 1.88 | 1.18 | 2.11 | not met at fast_hot |
 | bias start-up from VDDA at 0.8 V (us) | at most 2 | 0.33 | 0.54 | 0.24 | met |
 | POR release and falling level (V) | release 0.75 to 0.85, 150 mV apart | 0.82, 0.64 | 0.80, 0.59 | 0.83, 0.67 | met |
 | skip level (V), shunt onset above it (mV) | 1.60 to 1.72, at least 80 | 1.67, 105 | 1.68, 116 | 1.67, 101 | met |
@@ -68,8 +68,8 @@ The tt, slow_cold and fast_hot columns are the corners' own amplitudes (1.0,
 the comparators lose to the start-up mode after the handover, VRECT slides
 to the POR's falling level and the IP cycles through reset, so DONE never
 rises there. The settling figure of that run counts from its last release
-and means little. Two of the five mismatch samples at tt settle in a lossy
-mode near 0.88 V. The stretch row (PCE of at least 80% at tt) reads 74.7%.
+and means little. Three of the five mismatch samples at tt settle in a
+lossy mode at 0.89 to 1.12 V. The stretch row (PCE of at least 80% at tt) reads 74.7%.
 The model rows are not measured, because the model is not built.
 
 At tt, 1.0 V and 3 kOhm the whole IP gives 74.7% against 82.8% for the
@@ -79,8 +79,8 @@ points. The IP's figures come from the signoff run, the reference's from
 
 | term | whole IP | stage reference | points |
 |---|---|---|---|
-| control power over input power | VDDA current times VRECT, 83 uW of 1093 uW (7.6%) | gate drive from VRECT, 52 uW of 928 uW (5.6%) | 2.0 |
-| timing and reverse charge | late turn-on into the body diode, X 0.30 V above VRECT; reverse charge 5.2% | set 0.5 ns after X crosses VRECT, X 0.25 V above it; reverse charge 2.7 to 4.2% | 6.1 |
+| control power over input power | VDDA current times VRECT, 82 uW of 1089 uW (7.5%) | gate drive from VRECT, 52 uW of 928 uW (5.6%) | 1.9 |
+| timing and reverse charge | late turn-on into the body diode, X 0.31 V above VRECT; reverse charge 5.3% | set 0.5 ns after X crosses VRECT, X 0.25 V above it; reverse charge 2.7 to 4.2% | 6.2 |
 
 The timing term is the remainder. The reference's ideal control sets a pump
 on the ring of the dead interval and again on the main edge, so its gate
@@ -133,16 +133,16 @@ listed in `signoff/pending`.
 ## Run times
 
 One whole-circuit run of `benches/rectifier.sp` (130 input cycles, 9.6 us)
-took 6 minutes 34 seconds on one core at tt, run alone through `make typ`,
+took 6 minutes 38 seconds on one core at tt, run alone through `make typ`,
 which misses the 5-minute aim; the larger power stage made it slower, and
-it is listed in `signoff/pending`. `make typ` reads 1.572 V, 75.0% and
-157.2%, a little off the sign-off run's 1.565 V and 74.7%, because it
+it is listed in `signoff/pending`. `make typ` reads 1.571 V, 75.0% and
+157.1%, a little off the sign-off run's 1.563 V and 74.7%, because it
 loads the kit's library and the cells itself. The whole `signoff run`, with
-12 rectifier runs on 8 cores, took 13.1 minutes of wall time (74 minutes
+12 rectifier runs on 8 cores, took 10.6 minutes of wall time (61.5 minutes
 of CPU). `.ci/run` in a fresh clone with an empty HOME, installs included,
-took 11.7 minutes on 8 cores and ended SIGNOFF OPEN with 13 pytest tests
-passed. A stage bench run takes about 7 seconds and a fixed-code core run
-about 90 seconds.
+took 11.7 minutes on 8 cores on the tree before the 5 mV trim step and
+ended SIGNOFF OPEN with 13 pytest tests passed. A stage bench run takes
+about 7 seconds and a fixed-code core run about 90 seconds.
 
 ## Files
 
