@@ -66,7 +66,7 @@ XR0 X XL1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
 XR1 XL1 XL2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.9
 XR2 XL2 XL3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.8
 XR3 XL3 XT VSS sky130_fd_pr__res_high_po w=0.35 l=42.5
-* shorting switches, a few hundred ohms against 4 kOhm
+* shorting switches, a few hundred ohms against 5 kOhm
 XMT0 X TB0 XL1 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMT1 XL1 TB1 XL2 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMT2 XL2 TB2 XL3 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58

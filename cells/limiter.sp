@@ -7,6 +7,7 @@
 XM1 NG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * eight times M1, about 77 mV across R1 at tt
 XM2 PG NG NR VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
+* PMOS mirror, long for matching at 0.1 uA
 XM3 PG PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM4 NG PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * R1, two 375 kOhm units that match R2

@@ -11,8 +11,8 @@ XDW1 VSS VRECT sky130_fd_pr__diode_pw2nd_05v5 area=600 perim=100
 XDW2 VSS VRECT sky130_fd_pr__diode_pw2nd_05v5 area=600 perim=100
 
 * charge pair, regular threshold so that an X overshoot never opens it
-* 320 um: 72.9% on the stage reference at slow_cold against 74.5% at 480 um,
-* for 6.5 uA less gate drive at tt
+* 320 um: 72.1% on the stage reference at slow_cold against 74.5% at 480 um
+* (signoff runs), for 6.5 uA less gate drive at tt (fixed-code core runs)
 XMP1 X2 G1 RFP X2 sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64 as=48.0 ad=48.0 ps=416 pd=416
 XMP2 X1 G2 RFN X1 sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64 as=48.0 ad=48.0 ps=416 pd=416
 

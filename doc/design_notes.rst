@@ -244,8 +244,8 @@ Gate drive and the charge pair
 With the 480 um charge pair the VDDA current at tt was 60.2 uA, just over
 the specification's 60 uA, nearly all of it gate drive at VRECT near
 1.58 V. At 320 um the fixed-code core at tt draws 48.7 uA instead of
-55.2 uA at the same PCE, and the stage reference at slow_cold stays at
-72.9% (stage and fixed-code core runs).
+55.2 uA at the same PCE (fixed-code core runs), and the stage reference
+at slow_cold stays at 72.1% (``signoff run``, stage).
 
 Trim step widened to 5 mV
 -------------------------
