@@ -140,7 +140,7 @@ it is listed in `signoff/pending`. `make typ` reads 1.571 V, 75.0% and
 loads the kit's library and the cells itself. The whole `signoff run`, with
 12 rectifier runs on 8 cores, took 10.6 minutes of wall time (61.5 minutes
 of CPU). `.ci/run` in a fresh clone with an empty HOME, installs included,
-took 10.9 minutes on 8 cores and ended SIGNOFF OPEN with 13 pytest tests
+took 11.1 minutes on 8 cores and ended SIGNOFF OPEN with 13 pytest tests
 passed. A stage bench run takes
 about 7 seconds and a fixed-code core run about 90 seconds.
 
