@@ -18,7 +18,10 @@ iroboost rectifier from zero stored energy
 .csparam load_ohm={rload}
 
 * coil: L = 1 uH, Q = 20, resonant at 13.56 MHz, EMF ramped over 1 us
-BEMF emf rfn V = {vdd}*min(time/1u, 1)*sin(2*pi*freq*time)
+* With vstep set, the EMF first ramps to vdd - vstep and rises by vstep at
+* thold, so that the code found at the lower amplitude has to serve at vdd.
+.param vstep=0 thold=0
+BEMF emf rfn V = ({vdd - vstep}*min(time/1u, 1) + {vstep}*max(0, min((time - {thold})/1u, 1)))*sin(2*pi*freq*time)
 LCOIL emf coil1 1u
 RCOIL coil1 coil2 4.26
 CCOIL coil2 coil3 137.8p
@@ -46,6 +49,8 @@ CL load 0 500p
 
 .control
 set num_threads=1
+* KLU takes a fifth off the run time, with the same figures
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(out) v(rfp) v(rfn) v(xdut.x1) v(xdut.x2) v(done) v(xdut.rstn) i(vcoil) i(vpin) i(vddam) i(vload) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)

@@ -258,3 +258,49 @@ code 6 with 6.4% and 64.8% (``signoff sim`` rectifier, fast_hot, 1.1 V).
 At tt the search now ends at code 0 and the reverse charge stays near
 5.3%, so at tt the late turn-off is not what returns the charge; the stage
 reference itself returns 2.7 to 4.2% there.
+
+Where the reverse charge at tt comes from
+----------------------------------------
+
+We split the reverse current at the VRECT pin over the last 10 cycles of
+the tt run of ``signoff run`` (1.0 V, 3 kOhm, codes 0 and 0) into its
+pulses. Of the 5.3%, about 85% comes right after each turn-on. X rises by
+the coil terminal's swing in the dead interval, stops about 0.3 V above
+VRECT while the ring current passes through zero, and the gate falls only
+about 1.8 ns after X crossed VRECT. By then the ring current has reversed,
+so the new pump carries about 0.5 mA backwards out of VRECT for 6 ns, about
+1 pC each half-cycle. The late turn-off at the current zero is the other
+0.16 pC. The turn-on delay is therefore what holds qrev_max,
+x_overshoot and device_voltage open, and the attempts below aim at it.
+
+Set branch straight into the driver
+-----------------------------------
+
+The set NOR and its inverter were taken off the turn-on path. The set
+branch output drove the driver's input gate directly, through a two-high
+stack with a SETOK signal (armed, other switch off, no skip), which
+settles before the edge. In the fixed-code core at tt and code 0 the gate
+then fell 1.32 ns after X crossed VRECT instead of 1.82 ns, PCE rose from
+73.8% to 75.5% and the reverse charge fell from 13.7% to 12.4%, and at
+ss, 0 C, 1.0 V and code 4 the reverse charge fell from 10.8% to 7.8% at
+the same PCE. The whole IP behaved differently. At tt it settled at
+1.45 V and 68.5% with 0.63 V of overshoot, against 1.56 V, 74.7% and
+0.31 V before, and at fast_hot and 1.1 V it gave 6.1% of reverse charge,
+0.58 V of overshoot and 2.12 V across X1 and RFN, no better than before
+(``signoff sim`` rectifier, tt 1.0 V and fast_hot 1.1 V, on a copy of the
+tree). The change was not kept.
+
+Stronger set branch
+-------------------
+
+The set branch is a 4 um by 1 um common-gate device on 1 uA, and in the
+same fixed-code run its output began to rise only once X was 0.17 V above
+VRECT, so most of the turn-on delay is the overdrive that it needs to slew
+its node, not the logic. Three sizes were tried on top of the direct
+drive: 8 um by 0.5 um on a 4 uA sink, 16 um by 1 um on a 4 uA sink with a
+four times larger capacitor on its gate, and 8 um by 0.5 um on the 1 uA
+sink. The first cut the branch delay from 0.65 ns to 0.23 ns, but at tt
+and code 0 each of them settled in a low mode at 1.13 to 1.17 V and 52 to
+57%, with the driver slow at that supply and the gate falling 0.7 V above
+VRECT (fixed-code core runs, tt, code 0). A larger capacitor alone on the
+set branch's gate changed nothing (75.6% against 75.5%). None was kept.
