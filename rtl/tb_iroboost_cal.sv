@@ -10,6 +10,7 @@ endpackage
 // One comparator and its sense latch. In model mode LATE is asserted while the
 // trim code is above the hidden ideal code. Otherwise LATE and the strobe toggle
 // follow 4-cycle patterns, so every 4-cycle window sees the same counts.
+// A skipped pulse has no turn-off, so the latch neither toggles nor reads LATE.
 module tb_comparator
     import tb_iroboost_pkg::*;
 (
@@ -26,6 +27,18 @@ module tb_comparator
     logic [3:0]   strobe_pattern = 4'b1111;
     int           step           = 0;
 
+    // Pulse skipping, counted from reset release
+    int           pulse          = 0;
+    int           quiet_until    = 0;
+    bit           skipping       = 1'b0;
+    int           skip_from      = 0;
+    int           skip_seed      = 0;
+    bit   [4:0]   skip_slots     = 5'b00000;
+    int           offered        = 0;
+    int           skipped        = 0;
+    int           first_slot, second_slot;
+    bit           skip_now;
+
     initial begin
         late   = 1'bx;
         toggle = 1'bx;
@@ -33,9 +46,25 @@ module tb_comparator
 
     // The latch output moves half a cycle away from the logic's sampling edge
     always @(negedge clk) begin
-        step = (step + 1) % 4;
+        step  = (step + 1) % 4;
+        pulse = pulse + 1;
 
-        case (late_mode)
+        // Two skips in every block of five pulses, at seeded places
+        skip_now = pulse <= quiet_until;
+        if (skipping && pulse >= skip_from) begin
+            if ((pulse - skip_from) % 5 == 0) begin
+                first_slot  = {$random(skip_seed)} % 5;
+                second_slot = (first_slot + 1 + {$random(skip_seed)} % 4) % 5;
+                skip_slots  = (5'b00001 << first_slot) | (5'b00001 << second_slot);
+            end
+            skip_now = skip_slots[(pulse - skip_from) % 5];
+            if (strobe_en === 1'b1) begin
+                offered++;
+                if (skip_now) skipped++;
+            end
+        end
+
+        if (!skip_now) case (late_mode)
             LATE_MODEL:   late = (code > ideal);
             LATE_PATTERN: late = late_pattern[step];
             LATE_UNKNOWN: late = 1'bx;
@@ -46,7 +75,7 @@ module tb_comparator
             toggle = 1'bx;
         else if (toggle === 1'bx || toggle === 1'bz)
             toggle = 1'b0;
-        else if (strobe_en === 1'b1 && strobe_pattern[step])
+        else if (strobe_en === 1'b1 && strobe_pattern[step] && !skip_now)
             toggle = ~toggle;
     end
 endmodule
@@ -59,6 +88,8 @@ module tb_iroboost_cal;
     localparam int  DONE_LIMIT  = 150;
     localparam int  HOLD_CYCLES = 60;
     localparam int  SEED        = 1234;
+    localparam int  SKIP_SEED   = 2718;
+    localparam int  SKIP_FROM   = 22;
 
     logic clk = 1'b0;
     logic rstn;
@@ -76,6 +107,7 @@ module tb_iroboost_cal;
     int gated_edges;
     bit watch_unknown = 1'b0;
     int seed = SEED;
+    int skip_ideals[6][2] = '{'{5, 8}, '{8, 5}, '{0, 15}, '{15, 0}, '{10, 3}, '{6, 13}};
 
     iroboost_cal dut (.*);
 
@@ -133,6 +165,17 @@ module tb_iroboost_cal;
         channel2.strobe_mode    = STROBE_PATTERN;
         channel1.strobe_pattern = 4'b1111;
         channel2.strobe_pattern = 4'b1111;
+        channel1.quiet_until    = 0;
+        channel2.quiet_until    = 0;
+        channel1.skipping       = 1'b0;
+        channel2.skipping       = 1'b0;
+    endtask
+
+    task automatic set_skipping(input int from);
+        channel1.skipping  = 1'b1;
+        channel2.skipping  = 1'b1;
+        channel1.skip_from = from;
+        channel2.skip_from = from;
     endtask
 
     task automatic set_late(input late_mode_t mode, input logic [3:0] pattern);
@@ -165,6 +208,12 @@ module tb_iroboost_cal;
         @(posedge clk);
         #(PERIOD * 0.2);
         rstn = 1'b1;
+        channel1.pulse   = 0;
+        channel2.pulse   = 0;
+        channel1.offered = 0;
+        channel2.offered = 0;
+        channel1.skipped = 0;
+        channel2.skipped = 0;
     endtask
 
     // One calibration from reset to done, then a hold check
@@ -252,6 +301,7 @@ module tb_iroboost_cal;
 
     initial begin
         int ideal1, ideal2;
+        logic [3:0] plain1, plain2;
 
         // Comparator inputs are unknown until the first strobe and the reset
         // comes from the power-on reset.
@@ -299,7 +349,7 @@ module tb_iroboost_cal;
         set_strobe(STROBE_PATTERN, 4'b0000);
         run_case("no strobes", 0, 0);
         set_strobe(STROBE_PATTERN, 4'b0111);
-        run_case("strobe in 3 of 4 cycles", 0, 0);
+        run_case("strobe in 3 of 4 cycles", 15, 15);
         set_strobe(STROBE_UNKNOWN, 4'b0000);
         run_case("strobe toggle at X", 0, 0);
 
@@ -310,6 +360,36 @@ module tb_iroboost_cal;
         set_model(6, 15);
         channel2.late_mode = LATE_UNKNOWN;
         run_case("channel 2 late at X", 6, 0);
+
+        // Strobes from cycle 30 on, as with a slow bias start
+        set_model(9, 4);
+        channel1.quiet_until = 30;
+        channel2.quiet_until = 30;
+        run_case("no strobes for 30 cycles", 9, 4);
+
+        // Skipping 40% of the pulses from cycle 22 must leave the codes alone
+        channel1.skip_seed = SKIP_SEED;
+        channel2.skip_seed = SKIP_SEED + 1;
+        foreach (skip_ideals[index]) begin
+            ideal1 = skip_ideals[index][0];
+            ideal2 = skip_ideals[index][1];
+            set_model(ideal1, ideal2);
+            run_case($sformatf("ideal %0d and %0d", ideal1, ideal2), ideal1, ideal2);
+            plain1 = code1;
+            plain2 = code2;
+
+            set_model(ideal1, ideal2);
+            set_skipping(SKIP_FROM);
+            run_case($sformatf("ideal %0d and %0d skipping", ideal1, ideal2), ideal1, ideal2);
+            check(code1 === plain1 && code2 === plain2,
+                  $sformatf("skipping: codes %0d and %0d, without skipping %0d and %0d",
+                            code1, code2, plain1, plain2));
+            check(channel1.skipped > 0 && channel2.skipped > 0,
+                  "skipping: no pulse skipped before done");
+            $display("     skipped %0d of %0d and %0d of %0d pulses from cycle %0d",
+                     channel1.skipped, channel1.offered, channel2.skipped,
+                     channel2.offered, SKIP_FROM);
+        end
 
         // Interrupted search
         run_interrupted(11, 6);
