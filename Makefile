@@ -10,7 +10,7 @@ ifneq ($(AMP),)
 AT := --at vdd=$(AMP)
 endif
 
-.PHONY: all vvp typ code stage startup corners rtl flow pytest signoff test clean
+.PHONY: all vvp typ code stage hold startup corners rtl flow pytest signoff test clean
 
 all: vvp
 
@@ -41,6 +41,18 @@ code:
 stage:
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) stage --corner $$corner --at vdd=1.0 || exit 1; \
+	done
+
+# The stage at fast_hot, 1.1 V and 6 kOhm with both gates held high for 10
+# cycles from each HOLD_AT cycle. 150.45 falls between the pulses, and 150.24
+# and 150.79 inside those of pumps 1 and 2; q1_hold, q2_hold and fwd_hold_ma
+# in each log tell where a hold began.
+HOLD_AT ?= 150.45 150.24 150.79
+hold:
+	for at in $(HOLD_AT); do \
+	    signoff sim $(CONFIG) stage --corner fast_hot --at vdd=1.1 --at rload=6000 \
+	        --at cycles=170 --at thold=$$($(PYTHON) -c "print($$at/13.56e6)") \
+	        --out build/hold/$$at || exit 1; \
 	done
 
 # coil ramped from zero stored energy: reset release, calibration done, VRECT settled

@@ -59,11 +59,20 @@ ROFF offd 0 50
 RBL1 q1b 0 50
 RBL2 q2b 0 50
 
+* Gate hold, off by default. From thold, for hold_cycles, both switch states
+* are cleared and every set is withheld, so both gates are pulled to VRECT.
+* A thold inside a pump pulse forces a conducting pump off.
+.param thold=1 hold_cycles=10 thold_end={thold+hold_cycles*period}
+.csparam hold_start={thold}
+.csparam hold_end={thold_end}
+.csparam before_start={thold-10*period}
+.csparam after_end={thold_end+10*period}
+
 * arm and switch states, each set and cleared in about 0.1 ns
 BA1 0 a1 I = 10m*((v(off) > 0.5 && v(offd) > 0.5) ? 1 - v(a1) : 0) - 10m*((v(q1) > 0.5) ? v(a1) : 0)
 BA2 0 a2 I = 10m*((v(off) > 0.5 && v(offd) > 0.5) ? 1 - v(a2) : 0) - 10m*((v(q2) > 0.5) ? v(a2) : 0)
-BQ1 0 q1 I = 10m*((v(set1d) > 0.5 && v(a1) > 0.5) ? 1 - v(q1) : 0) - 10m*((v(rst1d) > 0.5 && v(q1b) > 0.5) ? v(q1) : 0)
-BQ2 0 q2 I = 10m*((v(set2d) > 0.5 && v(a2) > 0.5) ? 1 - v(q2) : 0) - 10m*((v(rst2d) > 0.5 && v(q2b) > 0.5) ? v(q2) : 0)
+BQ1 0 q1 I = 10m*((v(set1d) > 0.5 && v(a1) > 0.5 && (time < {thold} || time > {thold_end})) ? 1 - v(q1) : 0) - 10m*(((v(rst1d) > 0.5 && v(q1b) > 0.5) || (time > {thold} && time < {thold_end})) ? v(q1) : 0)
+BQ2 0 q2 I = 10m*((v(set2d) > 0.5 && v(a2) > 0.5 && (time < {thold} || time > {thold_end})) ? 1 - v(q2) : 0) - 10m*(((v(rst2d) > 0.5 && v(q2b) > 0.5) || (time > {thold} && time < {thold_end})) ? v(q2) : 0)
 CA1 a1 0 1p
 CA2 a2 0 1p
 CQ1 q1 0 1p
@@ -107,6 +116,9 @@ BRFMIN rfmin 0 V = min(v(rfp), v(rfn))
 .control
 set num_threads=1
 save v(out) v(fwd) v(rev) v(pin) v(pout) v(pgate) v(dev) v(over) v(rfmin)
+if hold_start < tstop
+  save v(q1) v(q2) v(x1) v(x2) v(rfp) v(rfn) v(g1) v(g2)
+end
 tran 0.1n $&tstop 0 0.2n
 let vrect = 0
 let pce_pct = 0
@@ -132,5 +144,85 @@ let vrf_min = rm
 let pin_uw = pi*1e6
 let gate_uw = pg*1e6
 print vrect pce_pct qrev_pct dev_vmax x_overshoot_v vrf_min pin_uw gate_uw
+
+* Hold run: the state just before the hold, then sets and device voltages
+* over the 10 cycles before the hold, the hold and the 10 cycles after it
+if hold_start < tstop
+  let vrect_hold = 0
+  let fwd_hold_ma = -9
+  let q1_hold = -9
+  let q2_hold = -9
+  let probe = hold_start - 1e-9
+  meas tran vh find v(out) at=$&probe
+  meas tran fh find v(fwd) at=$&probe
+  meas tran qh1 find v(q1) at=$&probe
+  meas tran qh2 find v(q2) at=$&probe
+  let vrect_hold = vh
+  let fwd_hold_ma = fh*1e3
+  let q1_hold = qh1
+  let q2_hold = qh2
+  print vrect_hold fwd_hold_ma q1_hold q2_hold
+
+  * sets as rising crossings of q through 0.5
+  let points = length(time)
+  let on1 = v(q1) gt 0.5
+  let on2 = v(q2) gt 0.5
+  let rise1 = (on1[1,points-1] - on1[0,points-2]) gt 0
+  let rise2 = (on2[1,points-1] - on2[0,points-2]) gt 0
+  let rise_time = time[1,points-1]
+
+  * power-device voltages, both ways across each channel
+  let d_x1_rfn = v(x1) - v(rfn)
+  let d_rfn_x1 = v(rfn) - v(x1)
+  let d_x2_rfp = v(x2) - v(rfp)
+  let d_rfp_x2 = v(rfp) - v(x2)
+  let d_out_x1 = v(out) - v(x1)
+  let d_x1_out = v(x1) - v(out)
+  let d_out_x2 = v(out) - v(x2)
+  let d_x2_out = v(x2) - v(out)
+  let d_rfp = v(rfp)
+  let d_rfn = v(rfn)
+  let d_rfp_neg = -v(rfp)
+  let d_rfn_neg = -v(rfn)
+  let d_rfp_rfn = abs(v(rfp) - v(rfn))
+  let d_g1_out = abs(v(g1) - v(out))
+  let d_g1_x1 = abs(v(g1) - v(x1))
+  let d_g1_x2 = abs(v(g1) - v(x2))
+  let d_g1_rfp = abs(v(g1) - v(rfp))
+  let d_g2_out = abs(v(g2) - v(out))
+  let d_g2_x2 = abs(v(g2) - v(x2))
+  let d_g2_x1 = abs(v(g2) - v(x1))
+  let d_g2_rfn = abs(v(g2) - v(rfn))
+  let d_x1_rfp = abs(v(x1) - v(rfp))
+  let d_x2_rfn = abs(v(x2) - v(rfn))
+  let d_out = v(out)
+
+  let end_before = hold_start
+  let end_hold = hold_end
+  let end_after = after_end
+  let to = before_start
+  foreach window before hold after
+    let from = to
+    let to = end_{$window}
+    let sets1_{$window} = -1
+    let sets2_{$window} = -1
+    let inside = (rise_time gt from) and (rise_time le to)
+    let sets1_{$window} = mean(rise1 and inside)*length(inside)
+    let sets2_{$window} = mean(rise2 and inside)*length(inside)
+    print sets1_{$window} sets2_{$window}
+    let peak_{$window} = 9
+    let worst = 0
+    foreach pair x1_rfn rfn_x1 x2_rfp rfp_x2 out_x1 x1_out out_x2 x2_out rfp rfn rfp_neg rfn_neg rfp_rfn g1_out g1_x1 g1_x2 g1_rfp g2_out g2_x2 g2_x1 g2_rfn x1_rfp x2_rfn out
+      let {$window}_$pair = 9
+      meas tran {$window}_$pair max d_$pair from=$&from to=$&to
+      let peak = {$window}_$pair
+      if peak > worst
+        let worst = peak
+      end
+    end
+    let peak_{$window} = worst
+    print peak_{$window}
+  end
+end
 .endc
 .end

@@ -96,9 +96,11 @@ First review
      - tt, slow bias start: no strobes, so the latch's power-up state steers
        the search to code 15
      - serious
-     - Each latch toggles a line on every strobe. A trial with fewer than
-       four strobes, or an unknown LATE, clears its bit.
-     - ``rtl`` (LATE stuck at 0, 1 and X, toggles frozen, row rtl_bench).
+     - Each latch toggles a line on every strobe. A trial waits up to 27
+       cycles for four strobes, and one that gets fewer, or an unknown LATE,
+       clears its bit.
+     - ``rtl`` (LATE stuck at 0, 1 and X, toggles frozen, no strobes for
+       the first 30 cycles, row rtl_bench).
    * - Body diodes are substrate bipolars
      - start-up and code 0: PMOS body current goes to the substrate and the
        clamp drains act as NPN emitters
@@ -258,8 +260,11 @@ run by hand).
      - slow_cold, 0.9 V: the opposite terminal swings only about 0.43 V
      - serious
      - The set still comes from X crossing its own level, armed by the
-       other switch; the arm on both gates high is not built.
-     - Open: the turn-on bench at slow_cold and VDDA 0.85 V.
+       other switch; the arm on both gates high is not built. The ideal
+       control of the stage bench, which arms on both gates high, restarts
+       at once after a 10-cycle hold at fast_hot.
+     - Open: the turn-on bench at slow_cold and VDDA 0.85 V. ``make hold``
+       runs the stage bench held and released.
    * - 50 mV of POR hysteresis is less than ripple and a missed half-cycle
      - slow_cold, 0.9 V: VRECT creeps through the release
      - serious
@@ -274,13 +279,18 @@ run by hand).
      - The skip level sits near 1.67 V, and skipping only withholds a set.
        At fast_hot, 1.1 V and 3 kOhm the peak is still 2.11 V, because X
        overshoots VRECT at turn-on; open with the turn-on.
-     - ``rectifier`` at every corner (row device_voltage).
+     - ``rectifier`` at every corner (row device_voltage). Open: ``make
+       hold`` shows 2.21 to 2.31 V with both gates held high and 2.34 V
+       after the release, but the stage bench has no limiter and sits at
+       1.87 V.
    * - Skipping during the search clears trim bits
      - fast_hot, 1.1 V, 6 kOhm: 40% of pulses skipped during the low bits
      - moderate
-     - Open. A skipped pulse makes no strobe, and a trial with fewer than
-       four strobes still clears its bit.
-     - Open: the logic bench with 40% of pulses skipped.
+     - Only comparator turn-offs toggle the latch, and a trial waits for
+       four of them, up to 27 cycles, so DONE comes at most 140 cycles
+       after reset release.
+     - ``rtl`` (40% of pulses skipped from cycle 22, codes compared with
+       the same cases without skipping, row rtl_bench).
    * - Skip and shunt levels 30 mV apart
      - fast_hot: the shunt becomes the regulator
      - moderate

@@ -348,6 +348,8 @@ module tb_iroboost_cal;
         set_late(LATE_PATTERN, 4'b0000);
         set_strobe(STROBE_PATTERN, 4'b0000);
         run_case("no strobes", 0, 0);
+        // A cycle without a strobe reads as a skipped pulse, and the trial
+        // waits for its fourth strobe
         set_strobe(STROBE_PATTERN, 4'b0111);
         run_case("strobe in 3 of 4 cycles", 15, 15);
         set_strobe(STROBE_UNKNOWN, 4'b0000);

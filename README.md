@@ -121,6 +121,7 @@ the pytest tests.
 | `make typ` | one run of the whole rectifier at tt, 1.0 V and 3 kOhm, printing VRECT, PCE and VCR; it fails only when the run fails |
 | `make code CODE=8` | the core at one held trim code at tt, printing VRECT, PCE, reverse charge, overshoot and VDDA current |
 | `make stage` | the power stage under ideal gate timing at every corner, the reference for the control |
+| `make hold` | the power stage at fast_hot, 1.1 V and 6 kOhm with both gates held high for 10 cycles, printing the sets and the device voltages before, during and after the hold |
 | `make startup CORNER=slow_cold` | the coil ramped from zero stored energy, printing reset release (`release_us`), calibration done (`done_us`) and VRECT settled (`settle_us`) |
 | `make corners AMP=0.9` | the whole rectifier at every corner, then five fixed-seed mismatch samples at typical |
 | `make rtl` | the calibration logic's self-checking testbench in Icarus |
