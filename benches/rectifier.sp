@@ -21,7 +21,9 @@ iroboost rectifier from zero stored energy
 * With vstep set, the EMF first ramps to vdd - vstep and rises by vstep at
 * thold, so that the code found at the lower amplitude has to serve at vdd.
 .param vstep=0 thold=0
-BEMF emf rfn V = ({vdd - vstep}*min(time/1u, 1) + {vstep}*max(0, min((time - {thold})/1u, 1)))*sin(2*pi*freq*time)
+* A brace holding an expression, such as {vdd - vstep}, loses the ramp in
+* ngspice 45 (the EMF starts at full amplitude), so each brace holds one name.
+BEMF emf rfn V = ({vdd}*min(time/1u, 1) + {vstep}*(max(0, min((time - {thold})/1u, 1)) - min(time/1u, 1)))*sin(2*pi*freq*time)
 LCOIL emf coil1 1u
 RCOIL coil1 coil2 4.26
 CCOIL coil2 coil3 137.8p

@@ -296,5 +296,7 @@ run by hand).
      - moderate
      - Both levels come from one reference and one divider, about 100 mV
        apart.
-     - ``limiter`` at every corner (row shunt_gap); the sweep of both
-       levels from 1.60 to 1.85 V in the rectifier is open.
+     - ``limiter`` at every corner sweeps VRECT from 1.40 to 1.90 V and
+       back (rows skip_level and shunt_gap). Skip trip and 10 uA shunt
+       level: 1.670 and 1.771 V at fast_hot, 1.674 and 1.779 V at tt,
+       1.678 and 1.794 V at slow_cold (``signoff run``).
