@@ -304,3 +304,16 @@ and code 0 each of them settled in a low mode at 1.13 to 1.17 V and 52 to
 57%, with the driver slow at that supply and the gate falling 0.7 V above
 VRECT (fixed-code core runs, tt, code 0). A larger capacitor alone on the
 set branch's gate changed nothing (75.6% against 75.5%). None was kept.
+
+EMF switched on at full amplitude
+---------------------------------
+
+A slip in the bench's EMF expression once switched the EMF on at full
+amplitude instead of ramping it over 1 us. The coil terminals then swung
+0.92 V from the first cycle, the POR released at 0.65 us instead of
+1.45 us, the search ended at codes 10 and 10, and the IP settled at
+1.36 V and 66.6% with 15.4% of reverse charge (``signoff sim`` rectifier,
+tt, 1.0 V, on the tree of that slip), against 1.56 V, 74.7% and 5.3%
+with the ramp. The expression is mended, but the run is one more case of
+the operating mode depending on how the IP is started, listed under
+mode_robustness.
