@@ -72,7 +72,7 @@ BHALF half 0 V=V(vdda)/2
 .control
 set num_threads=1
 save v(x) v(vrect) v(g) v(half)
-tran 50p $&tstop 0 50p
+tran 20p $&tstop 0 20p
 
 let set_fires = 0
 let first_set_delay_ns = 999
