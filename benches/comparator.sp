@@ -6,15 +6,17 @@ pump comparator turn-off on a ramped X at trim codes 0, 8 and 15, with the real 
 
 * X slopes in V/ns. At the turn-off X minus VRECT falls at 9.4 to 11.0 mV/ns
 * over the last 2 ns before the zero (signoff_waves_stop9/tt_vdd_1.0, last 8
-* cycles, both halves, codes 0 and 0), 13 to 18 mV/ns at fast_hot and 37 to
+* cycles, both halves, both codes 0), 13 to 18 mV/ns at fast_hot and 37 to
 * 44 mV/ns at slow_cold and 0.9 V. Over its last 100 mV below VRECT X rises at
 * 0.25 to 0.35 V/ns at tt.
 .param xfall=0.01 xrise=0.3
 
 * One cycle a code, times in ns. GO is low while the other pump conducts and
 * rises 9 ns before X crosses VRECT. X is held 250 mV above VRECT until well
-* after the blanking, so that the trimmed level alone ends the pulse.
-.param tstart=2500 tcross=65 tfall=150 tcycle={tfall + 0.35/xfall + 40}
+* after the blanking, so that the trimmed level alone ends the pulse. The
+* ramp goes on to 0.4 V below VRECT, because the trip comes up to 9 ns late
+* at slow_cold and 40 mV/ns.
+.param tstart=2500 tcross=65 tfall=150 tcycle={tfall + 0.65/xfall + 40}
 .csparam tstart={tstart*1e-9}
 .csparam tcycle={tcycle*1e-9}
 .csparam tstop={(tstart + 3*tcycle)*1e-9}
@@ -30,8 +32,8 @@ VX x 0 PWL(0 {vrect/2}
 + {(tcross - vrect/2/xrise)*1e-9} {vrect/2}
 + {(tcross + 0.25/xrise)*1e-9} {vrect + 0.25}
 + {tfall*1e-9} {vrect + 0.25}
-+ {(tfall + 0.35/xfall)*1e-9} {vrect - 0.1}
-+ {(tfall + 0.35/xfall + 1)*1e-9} {vrect/2}
++ {(tfall + 0.65/xfall)*1e-9} {vrect - 0.4}
++ {(tfall + 0.65/xfall + 1)*1e-9} {vrect/2}
 + {tcycle*1e-9} {vrect/2}) r=0 td={tstart*1e-9}
 VGO go 0 PWL(0 {vrect} 10n {vrect} 11n 0 55n 0 56n {vrect} {tcycle*1e-9} {vrect}) r=0 td={tstart*1e-9}
 
