@@ -6,9 +6,9 @@ pump comparator turn-off on a ramped X at trim codes 0, 8 and 15, with the real 
 
 * X slopes in V/ns. At the turn-off X minus VRECT falls at 9.4 to 11.0 mV/ns
 * over the last 2 ns before the zero (signoff_waves_stop9/tt_vdd_1.0, last 8
-* cycles, both halves, both codes 0), 13 to 18 mV/ns at fast_hot and 37 to
-* 44 mV/ns at slow_cold and 0.9 V. Over its last 100 mV below VRECT X rises at
-* 0.25 to 0.35 V/ns at tt.
+* cycles, both halves, both codes 0), medians of 14 to 18 mV/ns at fast_hot and
+* 37 to 44 mV/ns at slow_cold and 0.9 V. Over its last 100 mV below VRECT X rises
+* at 0.25 to 0.35 V/ns at tt.
 .param xfall=0.01 xrise=0.3
 
 * One cycle a code, times in ns. GO is low while the other pump conducts and
