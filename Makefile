@@ -10,7 +10,7 @@ ifneq ($(AMP),)
 AT := --at vdd=$(AMP)
 endif
 
-.PHONY: all vvp typ code stage startup corners rtl flow pytest signoff test clean
+.PHONY: all vvp typ code sweep stage startup corners rtl flow pytest signoff test clean
 
 all: vvp
 
@@ -36,6 +36,13 @@ code:
 	sed -i '/^\.control/i .param code=$(CODE)' $(CODEDIR)/fixed_code.sp
 	cd $(CODEDIR) && ngspice -b fixed_code.sp > fixed_code.log 2>&1
 	@grep -E '^(vrect|pce_pct|qrev_pct|x_overshoot_v|vrf_min|iq_ua) =' $(CODEDIR)/fixed_code.log
+
+# Codes 0 to 15 through make code, two runs at a time. The table goes to
+# build/fixed_code_sweep.csv and the plot to doc/fixed_code_sweep.png, which
+# needs matplotlib from the project venv.
+SWEEP_PYTHON := $(firstword $(wildcard build/venv/bin/python) $(PYTHON))
+sweep:
+	$(SWEEP_PYTHON) tools/fixed_code_sweep.py
 
 # the power stage under ideal gate timing at every corner, 1.0 V
 stage:

@@ -4,6 +4,7 @@ iroboost core at a fixed trim code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/power_stage.sp
 .include ../cells/comparator.sp
+.include ../cells/sense_latch.sp
 .include ../cells/core.sp
 
 .param freq=13.56meg period={1/freq} cycles=100
@@ -30,6 +31,10 @@ CW_X1 x1 0 100f
 CW_X2 x2 0 100f
 CW_G1 g1 0 50f
 CW_G2 g2 0 50f
+
+* sense latches as in the IP, strobed whenever the comparators run
+XSL1 g1 sn1 vdda 0 en late1 toggle1 sense_latch
+XSL2 g2 sn2 vdda 0 en late2 toggle2 sense_latch
 
 * bias currents from VDDA, as the bias block's PMOS outputs give them
 IB1 vdda ib1 1u
@@ -70,7 +75,12 @@ BRFMIN rfmin 0 V = min(v(rfp), v(rfn))
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out) v(fwd) v(rev) v(pin) v(pout) v(over) v(rfmin) i(vddam)
+save v(x1) v(x2) v(g1) v(g2) v(late1) v(late2)
+save @m.xcore.xps.xmp3.msky130_fd_pr__pfet_01v8[id] @m.xcore.xps.xmp3.msky130_fd_pr__pfet_01v8[ibs]
+save @m.xcore.xps.xmp4.msky130_fd_pr__pfet_01v8[id] @m.xcore.xps.xmp4.msky130_fd_pr__pfet_01v8[ibs]
 tran 0.1n $&tstop 0 0.2n
 let vrect = 0
 let pce_pct = 0
@@ -93,5 +103,12 @@ let x_overshoot_v = ov
 let vrf_min = rm
 let iq_ua = iq*1e6
 print vrect pce_pct qrev_pct x_overshoot_v vrf_min iq_ua
+
+* Pump currents from X to VRECT, channel and body diode, for the sweep's
+* turn-off timing. BSIM4 gives id as a magnitude once drain and source swap,
+* so the channel current takes its sign from X minus VRECT.
+let pump1 = (2*(v(x1) gt v(out)) - 1)*abs(@m.xcore.xps.xmp3.msky130_fd_pr__pfet_01v8[id]) + @m.xcore.xps.xmp3.msky130_fd_pr__pfet_01v8[ibs]
+let pump2 = (2*(v(x2) gt v(out)) - 1)*abs(@m.xcore.xps.xmp4.msky130_fd_pr__pfet_01v8[id]) + @m.xcore.xps.xmp4.msky130_fd_pr__pfet_01v8[ibs]
+wrdata fixed_code.txt v(out) v(x1) v(x2) v(g1) v(g2) v(late1) v(late2) pump1 pump2
 .endc
 .end
