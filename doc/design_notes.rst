@@ -317,3 +317,37 @@ tt, 1.0 V, on the tree of that slip), against 1.56 V, 74.7% and 5.3%
 with the ramp. The expression is mended, but the run is one more case of
 the operating mode depending on how the IP is started, listed under
 mode_robustness.
+
+Blanking shortened, trim range doubled
+--------------------------------------
+
+The comparator bench shows the blanking growing with VDDA, from 26 ns at
+1.2 V to 36 ns at 1.56 V and 51 ns at 1.8 V, while X stays above VRECT for
+only 32 to 36 ns a pulse. The fixed-code sweep agrees: codes 0 to 7 all
+open the switch 2.8 ns after the current zero, because the blanking ends
+after it, and the trimmed reset branch needs another 4 to 5 ns from its
+level to the gate. So at tt and fast_hot the trim hardly acts, and the
+turn-off comes from the sense path. We cut the blanking capacitor to a
+third (13 ns at 1.56 V) and doubled the trim step to 10 mV, code 0 at
+about 150 mV, so that the early codes could reach the zero. The whole IP
+then settled at 1.21 V and 58.8% at tt (codes 10 and 10, 9.0% of reverse
+charge), 0.91 V at fast_hot and 1.0 V, and 1.06 V at slow_cold and 1.0 V
+(``signoff sim`` rectifier on a copy of the tree, rows at 6 kOhm and the
+EMF steps left out). With the trim acting, the search follows LATE, and
+LATE reads 1 only once the switch opens about 4.4 ns after the zero
+(fixed-code sweep, code 9), so the search settles late. The sense path
+has to judge the zero within about 1 ns before the blanking can be
+shortened. The change was not kept.
+
+lvt driver output stage
+-----------------------
+
+The turn-on bench at slow_cold and VDDA 0.85 V shows the gate falling
+38 ns after X crosses VRECT, longer than a half-period. The lvt logic
+switches within 4 ns, and the rest is the regular-threshold non-overlap
+gates and output pair. On top of the shortened blanking we made those lvt
+too (PMOS at 0.35 um, the shortest lvt length). At slow_cold and 0.9 V the
+IP then held 0.91 V and 54.0% instead of sliding to the POR's falling
+level, but DONE still never rose, and tt fell to 0.96 V and 41.4% (same
+runs). The regular-threshold stage was kept. A driver that works at 0.85 V
+needs its own sizing on the turn-on bench, which is listed as open.

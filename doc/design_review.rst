@@ -8,8 +8,11 @@ finding with the failing case, its severity, what the design does about it
 and the run that shows it. "Open" means the run does not exist yet or shows
 the case still failing; every open item is also a row of ``signoff/pending``.
 
-Runs named ``rectifier``, ``bias`` and ``rtl`` are benches of
-``signoff/iroboost.toml`` and run in CI at every corner that their rows name.
+Runs named ``rectifier``, ``bias``, ``comparator``, ``driver``,
+``turn_on`` and ``rtl`` are benches of ``signoff/iroboost.toml`` and run in
+CI at every corner that their rows name. Runs of the core "by hand" were
+made with ``signoff sim`` on decks derived from ``benches/fixed_code.sp``
+and are not in CI.
 
 First review
 ------------
@@ -29,8 +32,12 @@ First review
      - serious
      - Gate drive has its own budget line. The charge pair is sized for
        100 Ohm, which keeps each gate net near 0.6 pF.
-     - ``rectifier`` prints ``iq_ua`` at tt (row iq_max). A driver bench with
-       the real gate load is open.
+     - ``rectifier`` prints ``iq_ua`` at tt (row iq_max). ``driver`` prints
+       the VDDA current of one comparator driving its real gate load at
+       13.56 MHz: 13.7 uA at tt (1.2 V), 22.1 uA at 1.56 V, 9.9 uA at
+       slow_cold and 42.1 uA at fast_hot (1.8 V). Two comparators at tt's
+       1.56 V draw about 44 uA, over the plan's 29 uA line, though iq_max
+       is met. Open (gate_drive_budget).
    * - Passive start-up too weak for the bias
      - slow_cold, 0.9 V: with the gates at VDDA only body diodes conduct and
        VRECT stops at 0.4 to 0.7 V
@@ -46,9 +53,10 @@ First review
      - The comparator holds a set-reset state. The trimmed level acts only
        after a blanking time that starts when X rises above VRECT, and the
        state is re-armed only by the other pump switch conducting.
-     - ``rectifier`` at every corner (one set and one reset each half-cycle
-       is read off its waveforms by hand). A comparator bench with X ramps at
-       codes 0, 8 and 15 is open.
+     - ``comparator`` at every corner ramps X at codes 0, 8 and 15 and
+       counts the gate edges of a half-cycle: one fall and one rise at
+       every corner. X is an ideal source there, so the jump of X after
+       the switch opens is seen only in ``rectifier``.
    * - VRECT above 1.8 V at fast_hot
      - fast_hot, 1.1 V, 6 kOhm: the lossless bound reaches 2.2 V
      - serious
@@ -66,14 +74,22 @@ First review
      - fast_hot, +3 sigma: the turn-off ramp makes the delay twice the step
        figure
      - moderate
-     - The trim is sized in volts (6 mV a step, 90 mV in all).
-     - Open: the comparator ramp bench is not built.
+     - The trim is sized in volts (5 mV a step, 75 mV in all).
+     - ``comparator`` at every corner. Open: on a 10 mV/ns ramp code 0
+       opens the switch 1.9 ns after X crosses VRECT at tt, 4.4 ns at
+       slow_cold and 5.8 ns at fast_hot, so the trim cannot reach the zero.
+       The turn-off branch's offset sigma is 7.2 mV for its input pair and
+       11.9 mV with its sinks (200 fixed-seed mismatch samples of the
+       branch), not 2 mV (turn_off_timing, offset_budget).
    * - Sense latch settles before the current zero
      - any corner: X integrates the current over the strobe delay
      - moderate
      - The strobe follows the gate by about 1 ns and the latch reads the
        zero-offset sense branch.
-     - Open: the run at each fixed code is not built.
+     - ``make sweep`` runs the core at each code at tt; its plot is
+       ``doc/fixed_code_sweep.png``. Open: every code opens the switch late
+       (2.8 ns at codes 0 to 7, up to 5.8 ns at code 15), and LATE stays 0
+       up to code 9, 4.4 ns after the zero (turn_off_timing).
    * - Logic current not simulated
      - tt: d_cosim draws nothing
      - moderate
@@ -106,13 +122,19 @@ First review
        clamp drains act as NPN emitters
      - serious
      - Power devices are to get guard rings in layout.
-     - Open: the runs with the kit's bipolars at the drains are not built.
+     - Fixed-code core with pnp_05v5 at the pump and charge-switch
+       diffusions and npn_05v5 at the clamp drains, start-up and code 0, at
+       tt and 1.0 V and at slow_cold and 0.9 V: at most 0.36 uA through any
+       bipolar (slow_cold, start-up), and VRECT within 22 mV of the same
+       runs without them (``signoff sim`` of the core by hand).
    * - Discontinuous conduction makes the zero crossing steep
      - tt, 1.0 V, 3 kOhm: X falls at 9 to 13 mV/ns, not 1.3 to 2.7
      - serious
      - The trim is sized in volts from the simulated slope.
-     - Open: qrev at slow_cold with the code forced to 0 and 15 is not
-       built.
+     - Fixed-code core at slow_cold and 1.0 V: 12.0% of reverse charge at
+       code 0 (1.18 V, erratic pulses) and 22.6% at code 15 (1.20 V). At
+       0.9 V both slide to 0.51 V after the handover (``signoff sim`` of the
+       core by hand). Open with qrev_max.
    * - One whole-circuit run too slow
      - 200 cycles at 0.1 ns steps
      - moderate
@@ -143,11 +165,15 @@ Second review
      - slow_cold with an early offset: reset follows blanking at once and
        VRECT decays below the POR's falling threshold
      - serious
-     - Code 0 sits 60 mV above VRECT, not 90 mV. The blanking starts when X
-       first rises near VRECT and lasts about 30 ns at tt, most of the
-       conduction window, and a zero-level path ends any pulse whose current
-       has reversed.
-     - Open: a slow_cold run at code 0 with 3 sigma of early offset.
+     - Code 0 sits 75 mV above VRECT. The blanking starts when X first
+       rises near VRECT, and a zero-level path ends any pulse whose current
+       has reversed. The blanking lasts 26 ns at VDDA 1.2 V and 36 ns at
+       1.56 V (``comparator``), longer than the 32 to 36 ns pulse at tt.
+     - Fixed-code core at slow_cold, code 0, with 35.2 mV of early offset
+       on each turn-off branch (3 sigma from 200 fixed-seed mismatch
+       samples): 1.06 V, 54.4% and 7.9% of reverse charge at 1.0 V, many
+       pulses only 5 ns long; at 0.9 V it slides to 0.51 V as it does
+       without the offset (``signoff sim`` of the core by hand).
    * - Codes frozen at the POR threshold
      - EMF rising over 1 ms: the codes are set at 0.85 V and held at 1.8 V
      - moderate
@@ -263,8 +289,13 @@ run by hand).
        other switch; the arm on both gates high is not built. The ideal
        control of the stage bench, which arms on both gates high, restarts
        at once after a 10-cycle hold at fast_hot.
-     - Open: the turn-on bench at slow_cold and VDDA 0.85 V. ``make hold``
-       runs the stage bench held and released.
+     - ``turn_on`` at every corner, and at slow_cold with VDDA 0.85 V
+       (``--at vrect=0.85``): there the set fires, but the gate falls 38 ns
+       after X crosses VRECT, longer than a half-period, because the
+       regular-threshold driver stage is slow at that supply. With both
+       gates held high for a cycle the set never fires at any corner. Open
+       (armed_set, driver_low_supply). ``make hold`` runs the stage bench
+       held and released.
    * - 50 mV of POR hysteresis is less than ripple and a missed half-cycle
      - slow_cold, 0.9 V: VRECT creeps through the release
      - serious
