@@ -43,33 +43,42 @@ report CI prints again.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.56 | 1.33 | 1.52 | met on the schematic |
-| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.7 | 65.5 | 70.2 | met on the schematic |
-| VCR at 1.0 V, 3 kOhm (%) | | 156 | 133 | 152 | |
+| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.56 | 1.33 | 1.59 | met on the schematic |
+| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.7 | 65.5 | 71.9 | met on the schematic |
+| VCR at 1.0 V, 3 kOhm (%) | | 156 | 133 | 159 | |
 | power stage under ideal gate timing, 1.0 V, 3 kOhm (%) | at least 70 at slow_cold | 82.8 | 72.1 | 86.5 | met |
-| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.59 | met |
-| PCE at 1.1 V, 6 kOhm, fast_hot (%) | printed | | | 50.2 | |
-| reverse charge at the corner's own amplitude (%) | at most 5 | 5.3 | 1.6 | 6.4 | not met |
-| reverse charge, five mismatch samples at tt (%) | at most 5 | 5.8 to 18.7 | | | not met |
-| cycles from reset release to DONE | at most 150 | 37 | never | 42 | not met at slow_cold |
-| cycles from reset release to VRECT settled | at most 150 | 55 | 1 | 61 | met as measured |
-| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 52.3 | | | met |
-| X above VRECT at turn-on (V) | at most 0.3 | 0.31 | 0.25 | 0.59 | not met |
-| lowest coil terminal (V) | at least -0.25 | -0.06 | -0.07 | -0.15 | met |
-| largest voltage on a power device (V) | at most 1.95 | 1.88 | 1.18 | 2.11 | not met at fast_hot |
+| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.64 | met |
+| PCE at 1.1 V, 6 kOhm, fast_hot (%) | printed | | | 53.1 | |
+| reverse charge at the corner's own amplitude (%) | at most 5 | 5.2 | 1.6 | 13.0 | not met |
+| reverse charge, five mismatch samples at tt (%) | at most 5 | 9.7 to 16.1 | | | not met |
+| reverse charge after the EMF rises from 0.9 to 1.1 V (%) | at most 5 | 12.2 | 22.6 | 7.9 | not met |
+| reverse charge after the EMF falls from 1.1 to 0.9 V (%) | at most 5 | 2.9 | 1.4 | 5.8 | not met at fast_hot |
+| VRECT after the EMF falls from 1.1 to 0.9 V (V) | at least 1.0 | 0.66 | 0.92 | 1.29 | not met at tt and slow_cold |
+| cycles from reset release to DONE | at most 150 | 44 | never | 48 | not met at slow_cold |
+| cycles from reset release to VRECT settled | at most 150 | 43 | 1 | 103 | met as measured |
+| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 52.7 | | | met |
+| X above VRECT at turn-on (V) | at most 0.3 | 0.30 | 0.25 | 0.59 | not met |
+| lowest coil terminal (V) | at least -0.25 | -0.06 | -0.07 | -0.18 | met |
+| largest voltage on a power device (V) | at most 1.95 | 1.87 | 1.18 | 2.17 | not met at fast_hot |
+| gate edges in a half-cycle of an X ramp, codes 0, 8 and 15 | exactly 2 | 2 | 2 | 2 | met |
+| code 0 turn-off after X falls through VRECT at 10 mV/ns (ns) | at most 0, stretch | 1.9 | 4.4 | 5.8 | not met |
+| driver VDDA current with the real gate load (uA) | at most 14.5, stretch | 13.7 | 9.9 | 42.1 | not met at fast_hot |
+| turn-on delay at VDDA 0.85 V (ns) | at most 5 | | 38.2 | | not met |
+| turn-on after both gates held high for a cycle | at most 5 ns | never | never | never | not met |
 | bias start-up from VDDA at 0.8 V (us) | at most 2 | 0.33 | 0.54 | 0.24 | met |
 | POR release and falling level (V) | release 0.75 to 0.85, 150 mV apart | 0.82, 0.64 | 0.80, 0.59 | 0.83, 0.67 | met |
 | skip level (V), shunt onset above it (mV) | 1.60 to 1.72, at least 80 | 1.67, 105 | 1.68, 116 | 1.67, 101 | met |
 | calibration logic testbench failures | 0 | 0 | | | met |
-| logic flow violations, worst slack (ns) | 0, at least 0 | 0, 0.10 | | | met |
+| logic flow violations, worst slack (ns) | 0, at least 0 | 0, 0.11 | | | met |
 
 The tt, slow_cold and fast_hot columns are the corners' own amplitudes (1.0,
-0.9 and 1.1 V) except in the rows that name 1.0 V. At slow_cold and 0.9 V
-the comparators lose to the start-up mode after the handover, VRECT slides
-to the POR's falling level and the IP cycles through reset, so DONE never
-rises there. The settling figure of that run counts from its last release
-and means little. Three of the five mismatch samples at tt settle in a
-lossy mode at 0.89 to 1.12 V. The stretch row (PCE of at least 80% at tt) reads 74.7%.
+0.9 and 1.1 V) except in the rows that name an amplitude. The comparator,
+driver and turn-on benches run one comparator at the corner's VRECT (1.2,
+1.0 and 1.8 V), the turn-on delay at 0.85 V. At slow_cold and 0.9 V the
+comparators take over near 0.93 V, their driver is too slow at that
+supply, and DONE never rises; the settling figure of that run means
+little. Two of the five mismatch samples at tt settle in a lossy mode at
+0.84 and 0.89 V. The stretch row (PCE of at least 80% at tt) reads 74.7%.
 The model rows are not measured, because the model is not built.
 
 At tt, 1.0 V and 3 kOhm the whole IP gives 74.7% against 82.8% for the
@@ -79,14 +88,24 @@ points. The IP's figures come from the signoff run, the reference's from
 
 | term | whole IP | stage reference | points |
 |---|---|---|---|
-| control power over input power | VDDA current times VRECT, 82 uW of 1089 uW (7.5%) | gate drive from VRECT, 52 uW of 928 uW (5.6%) | 1.9 |
-| timing and reverse charge | late turn-on into the body diode, X 0.31 V above VRECT; reverse charge 5.3% | set 0.5 ns after X crosses VRECT, X 0.25 V above it; reverse charge 2.7 to 4.2% | 6.2 |
+| control power over input power | VDDA current times VRECT, 82 uW of 1092 uW (7.5%) | gate drive from VRECT, 52 uW of 928 uW (5.6%) | 1.9 |
+| timing and reverse charge | the gate falls about 1.8 ns after X crosses VRECT, X 0.30 V above VRECT; reverse charge 5.2% | set 0.5 ns after X crosses VRECT, X 0.25 V above it; reverse charge 2.7 to 4.2% | 6.2 |
 
-The timing term is the remainder. The reference's ideal control sets a pump
-on the ring of the dead interval and again on the main edge, so its gate
-drive is about twice what one pulse a half-cycle would cost, and its
-reverse-charge figure moves between 2.7 and 4.2% with the bench's node
-count alone.
+The timing term is the remainder. About 85% of the IP's reverse charge at
+tt flows right after each turn-on, while the ring current of the dead
+interval still runs backwards through the new pump, and the rest at the
+turn-off, which the trim cannot bring ahead of the current zero (see
+`doc/design_notes.rst`). The reference's ideal control sets a pump on the
+ring of the dead interval and again on the main edge, so its gate drive is
+about twice what one pulse a half-cycle would cost, and its reverse-charge
+figure moves between 2.7 and 4.2% with the bench's node count alone.
+
+The held-code sweep of the core at tt (`make sweep`, 1.0 V, 3 kOhm) shows
+that every code opens the switch after the current zero, 2.8 ns at codes
+0 to 7 and up to 5.8 ns at code 15, and that LATE reads 1 only from code
+10:
+
+![held-code sweep at tt](doc/fixed_code_sweep.png)
 
 Every row that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending` with its reason and best figure.
@@ -120,6 +139,7 @@ the pytest tests.
 |---|---|
 | `make typ` | one run of the whole rectifier at tt, 1.0 V and 3 kOhm, printing VRECT, PCE and VCR; it fails only when the run fails |
 | `make code CODE=8` | the core at one held trim code at tt, printing VRECT, PCE, reverse charge, overshoot and VDDA current |
+| `make sweep` | the core at each trim code 0 to 15 at tt, two runs at a time (about 21 minutes), printing turn-off time from the current zero, LATE, reverse charge and PCE, and drawing `doc/fixed_code_sweep.png` |
 | `make stage` | the power stage under ideal gate timing at every corner, the reference for the control |
 | `make hold` | the power stage at fast_hot, 1.1 V and 6 kOhm with both gates held high for 10 cycles, printing the sets and the device voltages before, during and after the hold |
 | `make startup CORNER=slow_cold` | the coil ramped from zero stored energy, printing reset release (`release_us`), calibration done (`done_us`) and VRECT settled (`settle_us`) |
@@ -134,16 +154,17 @@ listed in `signoff/pending`.
 ## Run times
 
 One whole-circuit run of `benches/rectifier.sp` (130 input cycles, 9.6 us)
-took 6 minutes 38 seconds on one core at tt, run alone through `make typ`,
-which misses the 5-minute aim; the larger power stage made it slower, and
-it is listed in `signoff/pending`. `make typ` reads 1.571 V, 75.0% and
-157.1%, a little off the sign-off run's 1.563 V and 74.7%, because it
-loads the kit's library and the cells itself. The whole `signoff run`, with
-12 rectifier runs on 8 cores, took 10.6 minutes of wall time (61.5 minutes
-of CPU). `.ci/run` in a fresh clone with an empty HOME, installs included,
-took 11.1 minutes on 8 cores and ended SIGNOFF OPEN with 13 pytest tests
-passed. A stage bench run takes
-about 7 seconds and a fixed-code core run about 90 seconds.
+takes 4 minutes 41 seconds of wall time on one core at tt through
+`signoff sim` (a copy of the configuration with only the rows at 1.0 V,
+so that it runs the single point), and `make typ` takes 5 minutes 3 seconds,
+because it loads the kit's library itself, which costs about 12 seconds.
+Both were run on an otherwise idle machine. KLU, which the deck selects,
+took about a fifth off the run time with the same figures. `make typ`
+reads 1.572 V, 75.0% and 157.2%, a little off the sign-off run's 1.565 V
+and 74.7%. The whole `signoff run`, with 18 rectifier runs (six of them
+200 cycles long) on 8 cores, took 17.5 minutes of wall time (105 minutes
+of CPU). A stage bench run takes about 7 seconds and a fixed-code core run
+about 90 seconds.
 
 ## Files
 
@@ -151,9 +172,9 @@ about 7 seconds and a fixed-code core run about 90 seconds.
 |---|---|
 | cells/ | one subcircuit a file: power_stage, comparator, core, bias, por, limiter, sense_latch, cal_io, iroboost |
 | rtl/ | iroboost_cal.sv, its testbench and the d_cosim smoke deck |
-| benches/ | the ngspice decks (rectifier, stage, fixed_code, bias, por, limiter) and the rectifier's measurement script |
+| benches/ | the ngspice decks (rectifier, stage, fixed_code, comparator, driver, turn_on, bias, por, limiter) and the rectifier's measurement script |
 | flow/ | the OpenROAD configuration and script for the logic |
-| tools/ | gm/ID and delay table generators, with their tables |
+| tools/ | gm/ID and delay table generators with their tables, and the held-code sweep script |
 | signoff/ | iroboost.toml, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ and tests/faults/ |
 | doc/ | the design review table and the design notes |
