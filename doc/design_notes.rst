@@ -349,5 +349,12 @@ gates and output pair. On top of the shortened blanking we made those lvt
 too (PMOS at 0.35 um, the shortest lvt length). At slow_cold and 0.9 V the
 IP then held 0.91 V and 54.0% instead of sliding to the POR's falling
 level, but DONE still never rose, and tt fell to 0.96 V and 41.4% (same
-runs). The regular-threshold stage was kept. A driver that works at 0.85 V
-needs its own sizing on the turn-on bench, which is listed as open.
+runs). The same lvt stage alone, with the blanking and trim as they are,
+cut the turn-on delay at slow_cold and VDDA 0.85 V from 38.2 ns to 7.7 ns
+(turn_on bench), but the comparators still lost to the start-up mode at
+slow_cold and 0.9 V after the handover, and fast_hot at 1.0 V fell from
+1.59 V and 71.9% to 1.33 V and 49.2% and slow_cold at 1.0 V from 1.33 V
+and 65.5% to 1.17 V and 52.0% (``signoff sim`` rectifier on a copy of the
+tree). The regular-threshold stage was kept. A driver that works at
+0.85 V needs its own sizing on the turn-on bench, which is listed as
+open.
