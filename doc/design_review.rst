@@ -178,7 +178,11 @@ Second review
      - EMF rising over 1 ms: the codes are set at 0.85 V and held at 1.8 V
      - moderate
      - None yet. A periodic re-trim after DONE would follow drift.
-     - Open: a run holding the EMF at the release level until DONE.
+     - ``rectifier`` with the EMF held at 0.9 V for 8 us, past DONE, and
+       then raised to 1.1 V (row qrev_after_rise): 12.2% of reverse charge
+       at tt, 22.6% at slow_cold, 7.9% at fast_hot. Lowered from 1.1 to
+       0.9 V (rows qrev_after_fall and vrect_after_fall): 5.8% at fast_hot,
+       and VRECT collapses to 0.66 V at tt (``signoff run``). Open.
    * - Shunt limiter costs PCE at 1.1 V and 6 kOhm
      - fast_hot: the limiter burns about 0.3 mA, a PCE near 40%
      - serious
