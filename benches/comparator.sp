@@ -4,11 +4,11 @@ pump comparator turn-off on a ramped X at trim codes 0, 8 and 15, with the real 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/comparator.sp
 
-* X slopes in V/ns. At the turn-off X minus VRECT falls at 9.4 to 11.0 mV/ns
-* over the last 2 ns before the zero (signoff_waves_stop9/tt_vdd_1.0, last 8
-* cycles, both halves, both codes 0), medians of 14 to 18 mV/ns at fast_hot and
-* 37 to 44 mV/ns at slow_cold and 0.9 V. Over its last 100 mV below VRECT X rises
-* at 0.25 to 0.35 V/ns at tt.
+* X slopes in V/ns, read off the last 8 cycles of the rectifier's signoff
+* runs, both halves. At the turn-off X minus VRECT falls at 9.4 to 11.0 mV/ns
+* over the last 2 ns before the zero at tt and 1.0 V (codes 0 and 0), with
+* medians of 14 to 18 mV/ns at fast_hot and 37 to 44 mV/ns at slow_cold and
+* 0.9 V. Over its last 100 mV below VRECT X rises at 0.25 to 0.35 V/ns at tt.
 .param xfall=0.01 xrise=0.3
 
 * One cycle a code, times in ns. GO is low while the other pump conducts and

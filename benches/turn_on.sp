@@ -7,8 +7,8 @@ pump comparator set at a low VDDA: X rising through VRECT with both pump gates h
 
 * X slopes in V/ns. Over its last 100 mV below VRECT X rises at 0.10 to 0.17
 * V/ns at slow_cold and 0.9 V, 0.25 to 0.35 at tt and 1.0 V, 0.33 to 0.75 at
-* fast_hot and 1.0 V and 1.04 to 1.07 at slow_cold and 1.0 V
-* (signoff_waves_stop9, last 8 cycles, both halves). It falls at 10 mV/ns at
+* fast_hot and 1.0 V and 1.04 to 1.07 at slow_cold and 1.0 V (last 8 cycles
+* of the rectifier's signoff runs, both halves). It falls at 10 mV/ns at
 * the turn-off.
 .param xrise=0.8 xslow=0.16 xfall=0.01
 
