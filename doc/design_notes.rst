@@ -358,3 +358,18 @@ and 65.5% to 1.17 V and 52.0% (``signoff sim`` rectifier on a copy of the
 tree). The regular-threshold stage was kept. A driver that works at
 0.85 V needs its own sizing on the turn-on bench, which is listed as
 open.
+
+Sense branch raised above VRECT
+-------------------------------
+
+At tt the blanking outlasts the pulse, so the sense path (X below its
+level once the switch has been on for about 5 ns) is what opens the
+switch, and it is the same branch that LATE reads. A resistor of 30 or
+45 kOhm in series with the sense branch's source raises its level by 30 or
+45 mV, which should move both the turn-off and the LATE threshold about
+3 to 4.5 ns ahead on the 10 mV/ns ramp. In the fixed-code core at tt and
+code 7 the reverse charge went from 11.2% to 9.2% with 30 kOhm and 13.3%
+with 45 kOhm, but PCE fell from 73.1% to 68.5% and 62.4% and VRECT from
+1.49 V to 1.34 and 1.26 V, because the early turn-off sends the rest of each
+pulse through the body diode (fixed-code core runs, tt, code 7). It was not
+kept.
