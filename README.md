@@ -161,10 +161,13 @@ because it loads the kit's library itself, which costs about 12 seconds.
 Both were run on an otherwise idle machine. KLU, which the deck selects,
 took about a fifth off the run time with the same figures. `make typ`
 reads 1.572 V, 75.0% and 157.2%, a little off the sign-off run's 1.565 V
-and 74.7%. The whole `signoff run`, with 18 rectifier runs (six of them
-200 cycles long) on 8 cores, took 17.5 minutes of wall time (105 minutes
-of CPU). A stage bench run takes about 7 seconds and a fixed-code core run
-about 90 seconds.
+and 74.7%. `.ci/run` in a fresh clone with an empty HOME, installs
+included, took 18.5 minutes on 8 cores and ended SIGNOFF OPEN with 13
+pytest tests passed; its `signoff run` has 18 rectifier runs, six of them
+200 cycles long. Three single-core simulations of ours ran beside it for
+its first minutes, and the same run of the tree before it, with the same
+benches, took 15.7 minutes. A stage bench run takes about 7 seconds and a
+fixed-code core run about 90 seconds.
 
 ## Files
 
