@@ -165,8 +165,8 @@ and 74.7%. `.ci/run` in a fresh clone with an empty HOME, installs
 included, took 18.5 minutes on 8 cores and ended SIGNOFF OPEN with 13
 pytest tests passed; its `signoff run` has 18 rectifier runs, six of them
 200 cycles long. Three single-core simulations of ours ran beside it for
-its first minutes, and the same run of the tree before it, with the same
-benches, took 15.7 minutes. A stage bench run takes about 7 seconds and a
+its first minutes. The run of the commit before, in which the driver bench
+did not run, took 15.7 minutes. A stage bench run takes about 7 seconds and a
 fixed-code core run about 90 seconds.
 
 ## Files
