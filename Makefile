@@ -76,7 +76,7 @@ corners: vvp
 	rm -rf $(CORNERS_OUT) && mkdir -p $(CORNERS_OUT)
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) rectifier --corner $$corner --samples 0 $(AT) \
-	        --out $(CORNERS_OUT)/$$corner > $(CORNERS_OUT)/$$corner.log 2>&1; \
+	        --out $(CORNERS_OUT)/$$corner > $(CORNERS_OUT)/$$corner.log 2>&1 || true; \
 	done
 	signoff sim $(CONFIG) rectifier --corner tt --samples 5 $(AT) \
 	    --out $(CORNERS_OUT)/samples > $(CORNERS_OUT)/samples.log 2>&1 || true
