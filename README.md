@@ -107,6 +107,15 @@ that every code opens the switch after the current zero, 2.8 ns at codes
 
 ![held-code sweep at tt](doc/fixed_code_sweep.png)
 
+At the lowest amplitude of the range, `make corners AMP=0.9` (3 kOhm) gave:
+
+| run | VRECT (V) | PCE (%) | VCR (%) | reverse charge (%) |
+|---|---|---|---|---|
+| tt | 1.07 | 55.9 | 119 | 14.6 |
+| slow_cold (DONE never rises) | 0.93 | 54.9 | 104 | 1.6 |
+| fast_hot | 1.23 | 63.0 | 136 | 5.2 |
+| tt, five mismatch samples | 0.87 to 1.10 | 37.8 to 60.0 | 96 to 122 | 2.8 to 10.3 |
+
 Every row that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending` with its reason and best figure.
 
