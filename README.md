@@ -171,11 +171,9 @@ Both were run on an otherwise idle machine. KLU, which the deck selects,
 took about a fifth off the run time with the same figures. `make typ`
 reads 1.572 V, 75.0% and 157.2%, a little off the sign-off run's 1.565 V
 and 74.7%. `.ci/run` in a fresh clone with an empty HOME, installs
-included, took 18.5 minutes on 8 cores and ended SIGNOFF OPEN with 13
-pytest tests passed; its `signoff run` has 18 rectifier runs, six of them
-200 cycles long. Three single-core simulations of ours ran beside it for
-its first minutes. The run of the commit before, in which the driver bench
-did not run, took 15.7 minutes. A stage bench run takes about 7 seconds and a
+included, took 17.4 minutes on 8 cores, alone on the machine, and ended
+SIGNOFF OPEN with 13 pytest tests passed. Its `signoff run` has 18
+rectifier runs, six of them 200 cycles long. A stage bench run takes about 7 seconds and a
 fixed-code core run about 90 seconds.
 
 ## Files
