@@ -152,7 +152,7 @@ the pytest tests.
 | `make stage` | the power stage under ideal gate timing at every corner, the reference for the control |
 | `make hold` | the power stage at fast_hot, 1.1 V and 6 kOhm with both gates held high for 10 cycles, printing the sets and the device voltages before, during and after the hold |
 | `make startup CORNER=slow_cold` | the coil ramped from zero stored energy, printing reset release (`release_us`), calibration done (`done_us`) and VRECT settled (`settle_us`) |
-| `make corners AMP=0.9` | the whole rectifier at every corner and at each row's own conditions, then five fixed-seed mismatch samples at typical, printing VRECT, PCE and VCR of every run (about 20 minutes on 8 cores) |
+| `make corners AMP=0.9` | the whole rectifier at every corner and at each row's own conditions, then five fixed-seed mismatch samples at typical, printing VRECT, PCE and VCR of every run (about 30 minutes on 8 cores) |
 | `make rtl` | the calibration logic's self-checking testbench in Icarus |
 | `make flow` | the stock OpenROAD flow on the logic, printing violations, slack and power |
 | `make test` | what CI runs |
