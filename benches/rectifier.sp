@@ -51,7 +51,8 @@ CL load 0 500p
 
 .control
 set num_threads=1
-* KLU takes a fifth off the run time, with the same figures
+* KLU took a run from 327 to 260 s with VRECT within 1.4 mV and PCE within
+* 0.05 points (two runs of this deck side by side, sparse and KLU)
 option klu
 set wr_singlescale
 set wr_vecnames

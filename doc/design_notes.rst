@@ -263,11 +263,14 @@ Where the reverse charge at tt comes from
 ----------------------------------------
 
 We split the reverse current at the VRECT pin over the last 10 cycles of
-the tt run of ``signoff run`` (1.0 V, 3 kOhm, codes 0 and 0) into its
-pulses. Of the 5.3%, about 85% comes right after each turn-on. X rises by
-the coil terminal's swing in the dead interval, stops about 0.3 V above
-VRECT while the ring current passes through zero, and the gate falls only
-about 1.8 ns after X crossed VRECT. By then the ring current has reversed,
+the tt run of the previous stop's ``signoff run`` (1.0 V, 3 kOhm, codes 0
+and 0, before the search change) into its pulses. Of the 5.3%, about 85%
+comes right after each turn-on. X rises by the coil terminal's swing in the
+dead interval, stops about 0.3 V above VRECT while the ring current passes
+through zero, and the pump starts to conduct (the current spike at the
+pin) only about 1.8 ns after X crossed VRECT. The gates are not saved in
+that run; in the fixed-code core at tt and code 0 the gate falls 1.82 ns
+after the crossing. By then the ring current has reversed,
 so the new pump carries about 0.5 mA backwards out of VRECT for 6 ns, about
 1 pC each half-cycle. The late turn-off at the current zero is the other
 0.16 pC. The turn-on delay is therefore what holds qrev_max,
@@ -334,8 +337,9 @@ then settled at 1.21 V and 58.8% at tt (codes 10 and 10, 9.0% of reverse
 charge), 0.91 V at fast_hot and 1.0 V, and 1.06 V at slow_cold and 1.0 V
 (``signoff sim`` rectifier on a copy of the tree, rows at 6 kOhm and the
 EMF steps left out). With the trim acting, the search follows LATE, and
-LATE reads 1 only once the switch opens about 4.4 ns after the zero
-(fixed-code sweep, code 9), so the search settles late. The sense path
+LATE still reads 0 at code 9, where the switch opens 4.4 ns after the
+zero, and 1 from code 10 at 4.9 ns (fixed-code sweep), so the search
+settles late. The sense path
 has to judge the zero within about 1 ns before the blanking can be
 shortened. The change was not kept.
 

@@ -89,7 +89,7 @@ points. The IP's figures come from the signoff run, the reference's from
 | term | whole IP | stage reference | points |
 |---|---|---|---|
 | control power over input power | VDDA current times VRECT, 82 uW of 1092 uW (7.5%) | gate drive from VRECT, 52 uW of 928 uW (5.6%) | 1.9 |
-| timing and reverse charge | the gate falls about 1.8 ns after X crosses VRECT, X 0.30 V above VRECT; reverse charge 5.2% | set 0.5 ns after X crosses VRECT, X 0.25 V above it; reverse charge 2.7 to 4.2% | 6.2 |
+| timing and reverse charge | the pump turns on about 1.8 ns after X crosses VRECT, X 0.30 V above VRECT; reverse charge 5.2% | set 0.5 ns after X crosses VRECT, X 0.25 V above it; reverse charge 2.7 to 4.2% | 6.2 |
 
 The timing term is the remainder. About 85% of the IP's reverse charge at
 tt flows right after each turn-on, while the ring current of the dead
@@ -168,13 +168,15 @@ takes 4 minutes 41 seconds of wall time on one core at tt through
 so that it runs the single point), and `make typ` takes 5 minutes 3 seconds,
 because it loads the kit's library itself, which costs about 12 seconds.
 Both were run on an otherwise idle machine. KLU, which the deck selects,
-took about a fifth off the run time with the same figures. `make typ`
+took the run from 327 to 260 seconds in a pair of `make typ`-style runs
+made side by side with other simulations on the machine, with VRECT,
+PCE and reverse charge within 1.4 mV, 0.05 points and 0.08 points. `make typ`
 reads 1.572 V, 75.0% and 157.2%, a little off the sign-off run's 1.565 V
 and 74.7%. `.ci/run` in a fresh clone with an empty HOME, installs
 included, took 17.4 minutes on 8 cores, alone on the machine, and ended
 SIGNOFF OPEN with 13 pytest tests passed. Its `signoff run` has 18
-rectifier runs, six of them 200 cycles long. A stage bench run takes about 7 seconds and a
-fixed-code core run about 90 seconds.
+rectifier runs, six of them 200 cycles long. A stage bench run takes
+about 7 seconds and a fixed-code core run about 90 seconds.
 
 ## Files
 
