@@ -173,7 +173,7 @@ made side by side with other simulations on the machine, with VRECT,
 PCE and reverse charge within 1.4 mV, 0.05 points and 0.08 points. `make typ`
 reads 1.572 V, 75.0% and 157.2%, a little off the sign-off run's 1.565 V
 and 74.7%. `.ci/run` in a fresh clone with an empty HOME, installs
-included, took 17.4 minutes on 8 cores, alone on the machine, and ended
+included, took 16.6 minutes on 8 cores, alone on the machine, and ended
 SIGNOFF OPEN with 13 pytest tests passed. Its `signoff run` has 18
 rectifier runs, six of them 200 cycles long. A stage bench run takes
 about 7 seconds and a fixed-code core run about 90 seconds.
