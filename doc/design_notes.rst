@@ -377,3 +377,100 @@ with 45 kOhm, but PCE fell from 73.1% to 68.5% and 62.4% and VRECT from
 1.49 V to 1.34 and 1.26 V, because the early turn-off sends the rest of each
 pulse through the body diode (fixed-code core runs, tt, code 7). It was not
 kept.
+
+Timing budget from the stage reference
+--------------------------------------
+
+We swept the set and reset delays of the ideal control in
+``benches/stage.sp`` (``signoff sim`` stage with ``--at ton=...`` and
+``--at toff=...``, 3 kOhm, 20 runs a corner). The table gives PCE, reverse
+charge and X's overshoot at turn-on with the reset 1 ns after X falls back.
+
+========== ===================== ===================== =====================
+set delay  tt, 1.0 V             slow_cold, 1.0 V      fast_hot, 1.1 V
+========== ===================== ===================== =====================
+0.5 ns     82.8%, 2.7%, 0.25 V   72.1%, 5.5%, 0.29 V   87.6%, 3.1%, 0.29 V
+1.0 ns     81.5%, 4.7%, 0.53 V   71.5%, 6.5%, 0.55 V   84.1%, 5.2%, 0.38 V
+1.5 ns     77.5%, 8.4%, 0.29 V   70.2%, 8.5%, 0.67 V   77.2%, 19.3%, 0.38 V
+2.0 ns     78.3%, 7.1%, 0.62 V   69.8%, 9.9%, 0.69 V   76.6%, 11.9%, 0.39 V
+========== ===================== ===================== =====================
+
+With the set at 0.5 ns, a reset delay of 0.5, 1, 2 and 3 ns returns 5.5,
+2.7, 6.4 and 11.6% of the charge at tt and 10.1, 3.1, 6.2 and 14.0% at
+fast_hot and 1.1 V. So even an ideal control meets the reverse-charge and
+overshoot rows only with the set within about 0.5 ns of X crossing VRECT
+and the reset within about 1 ns of the current falling through zero, and
+slow_cold at 1.0 V is just over 5% at the best point. Our comparator sets
+1.8 ns after the crossing at tt (fixed-code core) and its trimmed reset
+branch trips 5 to 7 ns after its static level on a 10 mV/ns ramp
+(comparator bench). The figures also jump between neighbouring delays
+(fast_hot, 1.1 V: 19.3% at 1.5 ns, 11.9% at 2.0 ns), the mode dependence
+that the whole IP shows as well.
+
+Reverse charge at 1.1 V with its own search
+-------------------------------------------
+
+At tt and 1.1 V from the start, the search ends at codes 10 and 9 and the
+IP gives 1.54 V, 68.5% and 12.5% of reverse charge, with X 0.75 V above
+VRECT at turn-on (``signoff sim`` rectifier, tt, 1.1 V). That is no
+better than the 12.2% after the EMF step from 0.9 V. At slow_cold and
+1.1 V the search ends at codes 4 and 4 with 13.9%, against 22.6% after
+the step. So a re-trim after DONE would help at slow_cold but would not
+bring qrev_after_rise under 5% at either corner. In the fixed-code core at tt, 1.1 V and code 10
+the other pump opens 5.7 ns after the current zero, X then rises through
+VRECT 0.5 ns after the other gate is high, without a dead interval, and
+the set takes 1.8 ns to pull the gate down (0.47 ns in the set branch,
+0.44 ns in the set NOR, 0.2 ns in NA and 0.6 ns in the non-overlap gates
+and output pair).
+
+Arm on a hold timer
+-------------------
+
+The set is armed only by the other switch conducting, so after both gates
+have been held high for a cycle it never fires (turn_on bench). We added
+a timer that also arms the set once both gates have been high for a set
+time, through a 1 uA starved pull-down like the blanking's. Three lengths
+were tried.
+
+* About 30 ns at 1.5 V: the held-off set fired after 2.5 ns at tt and
+  1.4 ns at fast_hot, but the whole IP at slow_cold and 1.0 V fell from
+  1.33 V and 65.5% to 1.22 V and 60.3% with 14.9% of reverse charge, and
+  fast_hot at 1.1 V gave 17.3% (``signoff sim`` rectifier on a copy of the
+  tree). In the fixed-code core at ss, 0 C and code 3 the timer ran out in
+  half-cycles in which a pump had lost its pulse, and the set then fired on
+  a stale set-branch output with X already falling below VRECT.
+* About 6 ns, the few ns of the plan: the fixed-code core at ss, 0 C and
+  code 3 went from 65.8% and 8.6% to 61.7% and 17.5%.
+* About 85 ns at 1.5 V, longer than any gap between the pumps in normal
+  operation: turn_on_after_hold is met at tt (2.5 ns) and fast_hot
+  (1.4 ns), and at slow_cold it takes 7.6 ns, the driver's own delay at
+  that supply. The whole IP gives 1.56 V, 74.6% and 5.3% at tt, and 9.2%
+  of reverse charge at fast_hot and 1.1 V, but slow_cold at 1.0 V still
+  settles at 1.22 V and 60.5% with 14.8% (same runs).
+
+Second reset only after X has risen
+-----------------------------------
+
+In the fixed-code core at ss, 0 C and code 3 a pump was set 50 mV below
+VRECT, X stayed within 30 mV of VRECT for 5 ns while the pump current
+built up, and the second reset (X below VRECT once QF is high) opened the
+switch before its pulse. The pulse then went through the body diode with
+X up to 0.66 V above VRECT. We gated the second reset with a latch set
+once X has risen above VRECT with the switch on, or after about 15 ns. The
+same core fell from 1.32 V, 65.8% and 8.6% of reverse charge to 0.94 V,
+32.2% and 25.3%, and tt at code 7 went from 11.2% to 14.0% (fixed-code
+core runs, ss, 0 C, code 3 and tt, code 7). The change was not kept.
+
+Turn-off branches at 4 uA
+-------------------------
+
+The sense and trimmed reset branches fall through their 1 uA sinks, so we
+gave both 4 uA sinks with 16 um by 1 um input devices and a ladder of a
+quarter the resistance. On the comparator bench the static levels moved
+about 50 mV up (code 15 at 50 mV instead of 0 at tt), and the lag from the
+static level to the trip on the 10 mV/ns ramp fell only from 66 to 58 mV
+at tt. The lag is set mostly by the ramp itself, since the branch current
+changes by a factor of e every n kT/q, about 36 mV or 3.6 ns of the ramp,
+so four times the current takes less than 1 ns off. The sense branch would
+cost 6 uA at all times against the 60 uA budget. The change was not carried
+into the core.

@@ -100,6 +100,15 @@ ring of the dead interval and again on the main edge, so its gate drive is
 about twice what one pulse a half-cycle would cost, and its reverse-charge
 figure moves between 2.7 and 4.2% with the bench's node count alone.
 
+Sweeping the reference's own delays shows how little room those rows
+leave. With the reset 1 ns after X falls back through VRECT, a set 0.5 ns
+after the crossing gives 2.7% of reverse charge and 0.25 V of overshoot at
+tt, while a set after 1 ns already overshoots by 0.53 V. Reverse charge
+and overshoot are both within their rows at tt and fast_hot only near a
+0.5 ns set and a 1 ns reset, and slow_cold at 1.0 V returns 5.5% even
+there (`signoff sim signoff/iroboost.toml stage --at ton=... --at toff=...`,
+table in `doc/design_notes.rst`).
+
 The held-code sweep of the core at tt (`make sweep`, 1.0 V, 3 kOhm) shows
 that every code opens the switch after the current zero, 2.8 ns at codes
 0 to 7 and up to 5.8 ns at code 15, and that LATE reads 1 only from code
