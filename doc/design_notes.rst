@@ -474,3 +474,44 @@ changes by a factor of e every n kT/q, about 36 mV or 3.6 ns of the ramp,
 so four times the current takes less than 1 ns off. The sense branch would
 cost 6 uA at all times against the 60 uA budget. The change was not carried
 into the core.
+
+Other control schemes on the stage reference
+--------------------------------------------
+
+Before building another turn-on we tried four schemes in the ideal control
+of ``benches/stage.sp``, on a copy of the bench with extra parameters
+(``signoff sim`` stage, 3 kOhm, tt at 1.0 V, slow_cold at 1.0 V and
+fast_hot at 1.1 V).
+
+* The IP's own arm, set only once the other pump has conducted since this
+  one turned off. With the reference's 1.5 ns blanking and 1 ns reset it
+  settles at 0.66 to 1.12 V and 28 to 39% at every corner and set delay:
+  a set on the ring of the dead interval is reset when the ring falls
+  back, and the main pulse then goes through the body diode because the
+  pump cannot re-arm. In the last cycle of the tt run with the set 1 ns
+  late, which we read, pump 1 lost its pulse this way while pump 2 kept
+  its own. With 10 or 30 ns of blanking it works (1.59 V and
+  81% at tt), which is why the IP blanks for about 30 ns.
+* Long blanking with the reference's arm. With 10 to 30 ns of blanking
+  the pump stays on through the ring, so X overshoots only 0.09 to 0.32 V
+  at tt and slow_cold even with the set 1.8 ns late (0.36 to 0.42 V at
+  fast_hot), but the ring then runs backwards through the pump and returns
+  6.8 to 7.0% at tt, 8.9 to 10.0% at slow_cold and 9.7 to 23.8% at
+  fast_hot.
+* An earlier set level. Setting 0.1 to 0.3 V below VRECT with the set
+  1 to 2 ns late keeps the overshoot near 0.13 to 0.32 V at tt but returns
+  7.8 to 9.4% there, and at fast_hot a level 0.3 V down returns 50%.
+* The gate following the opposite coil terminal while armed, as in the
+  start-up mode, with the set then latching it. The overshoot falls to
+  0.15 V at tt, but the pump also opens while X is below VRECT, and the
+  reverse charge is 13 to 47%.
+
+An arm delay of 8 ns instead of 4 ns changes little with the set at
+0.5 ns, and 12 ns makes the figures erratic (12.5% at tt, up to 23.1% at
+fast_hot). None of these
+meets both rows with the set later than about 0.5 ns, so the next
+turn-on has to be a path of that speed from X to the gate, and the
+turn-off a branch that answers within about 1 ns on a 10 mV/ns ramp.
+With about 44 uA of the 60 uA budget in the two drivers, such branches
+can only be biased up for the few ns around each edge, as the plan's
+armed set already proposes for the turn-on.
