@@ -377,3 +377,73 @@ with 45 kOhm, but PCE fell from 73.1% to 68.5% and 62.4% and VRECT from
 1.49 V to 1.34 and 1.26 V, because the early turn-off sends the rest of each
 pulse through the body diode (fixed-code core runs, tt, code 7). It was not
 kept.
+
+Driver sizing at 0.85 V
+-----------------------
+
+On the turn-on bench at slow_cold and VDDA 0.85 V, S crosses VDDA/2 2.2 ns
+after X crosses VRECT and NA 3.9 ns after it. The regular-threshold stage
+then takes 34 ns, with PG at 11.5 ns, PGB at 18.3 ns, NG at 28.3 ns and G at
+38.2 ns (direct runs of benches/turn_on.sp with the driver nodes saved).
+Each regular PMOS pull-up on the turn-on path (XD6P1, XD8P1 and XD8P2) and
+the regular output NMOS costs 7 to 10 ns at that supply.
+
+We tried lvt devices on the turn-on path only, with the output PMOS kept
+regular at 0.15 um so that PG carries no extra gate area, and then resized
+the OAI21 and the non-overlap gates. The table gives the delay from X
+crossing VRECT to G crossing VDDA/2, on the turn-on bench for the turn-on
+and on the falling X of the same bench (10 mV/ns) for the turn-off, and the
+driver bench current. The tt and fast_hot columns are at their own VDDA (1.2
+and 1.8 V). Delays are in ns and currents in uA.
+
+=========  =============  ======  ======  =======  =======  =====  =====
+Driver     On, ss 0.85 V  On, tt  On, ff  Off, tt  Off, ff  I, tt  I, ff
+=========  =============  ======  ======  =======  =======  =====  =====
+regular    38.2           2.52    1.38    3.40     6.33     13.7   42.1
+lvt stage  7.7            2.56    1.57    3.59     6.53     15.0   48.6
+A          7.2                    1.45             6.54
+G          5.7            1.92    1.24    5.01     7.13     14.7   45.7
+J          6.4            2.08    1.30    3.81     6.55     14.2   44.6
+=========  =============  ======  ======  =======  =======  =====  =====
+
+A makes XD6P1, XD8P1, XD8P2 and XDON lvt (PMOS at 0.35 um) at their present
+widths. G adds XD4N1 at 3.36 um, XD4N3 at 5 um, XD4P2 at 0.84 um, XD6P1 at
+8 um, XD7N at 3.36 um and XD8P1 and XD8P2 at 12 um. J keeps the output pair
+regular, makes XD6N1 to XD6N3 and XD8N1 lvt as well, with XD4N1 at 2.52 um,
+XD4N3 at 5 um, XD4P2 at 1.2 um, XD6P1 at 6 um, XD7N at 2.52 um, XD8P1 and
+XD8P2 at 8 um and XD8N1 at 3 um. The 0.85 V figures of the regular driver
+and of G were repeated with ``signoff sim`` (38.167 and 5.719 ns), the rest
+are direct runs of the same decks.
+
+No sizing reached 5 ns. NA falls only once S is near VDDA, about 3.6 ns
+after X crosses VRECT, because S comes from the three-input set NOR with
+three 0.84 um lvt PMOS in series, and every device that the driver hangs on
+S slows it further. The four stages from NA to G still need 2 ns at 0.85 V
+and ss, 0 C. Every sizing that we ran at tt also delayed the turn-off at tt,
+because the weaker NA pull-up and the larger NA and NG nets slow the reset
+edge, and raised the driver current. G in the whole IP gave 1.539 V, 74.5%
+and 6.0% of reverse charge at tt and 1.0 V, 1.394 V, 58.3% and 15.9% at
+fast_hot and 1.1 V, and 0.84 V with calibration never done at slow_cold and
+0.9 V (``signoff sim`` rectifier on a copy of the tree, rows at extra points
+left out), all below the regular driver. No change was kept.
+
+The earlier lvt stage did not lose fast_hot at 1.0 V through its own timing.
+It has no shoot-through worth the name (below 30 uA of overlap current on
+the driver bench) and costs 6.5 uA of driver current at fast_hot, 1.8 uA of
+it idle leakage. In the start-up mode its output PMOS conducts back into
+VDDA, up to 70 uA, whenever the gate swings above VDDA (direct run with EN
+low at fast_hot and 0.9 V). Rerunning the whole IP at fast_hot and 1.0 V
+with the comparator nodes saved reproduced 1.333 V and 49.2% against 1.592 V
+and 71.9%. The two runs part at the handover (0.83 against 0.88 V at 2.5 us,
+1.03 against 1.19 V at 3.0 us) and settle in two different modes. On the
+side that ends at code 7 in both, the trimmed branch already reads X below
+its level (OFB high) for most of the pulse, so the switch opens 1 to 1.5 ns
+after the blanking ends. The blanking lasts 30.2 ns at VRECT 1.59 V, which
+ends the pulse 0.8 ns before the current zero, but only 24.8 ns at 1.33 V,
+which ends it at the 4.3 mA peak. The rest of each pulse then crosses the
+body diode, X rises 0.57 V above VRECT, input power goes from 1189 to
+1365 uW and output power from 854 to 672 uW, and VRECT stays low. Because
+the blanking shortens with VDDA, any change that slows the climb after the
+handover can leave fast_hot on this lower branch. The turn-on at 0.85 V
+therefore needs a faster set NOR as well as a faster driver, and the
+blanking's dependence on VDDA is a separate problem at fast_hot.
