@@ -560,8 +560,24 @@ its current by only about 0.4 uA against the 1 uA sink. That fits the
 whole-IP run in which OFB read X below its level through most of a pulse
 60 to 70 mV above VRECT (driver sizing section). The trim levels also scale
 with the bias current, which the bias bench gives as 0.98 uA at tt,
-0.80 uA at slow_cold and 1.41 uA at fast_hot, so code 0 lies near 106 mV
-at fast_hot, and the blanking and QF delays shorten in the same ratio.
+0.80 uA at slow_cold and 1.41 uA at fast_hot, so at fast_hot every level
+is about 40% higher than on the comparator bench, which feeds an ideal
+1 uA, and the blanking and QF delays are shorter in the same ratio.
+
+Search rule at fast_hot
+-----------------------
+
+The skip-aware search ends fast_hot at 1.1 V at codes 9 and 7 with 13.0%
+of reverse charge and 59.1%. On the same comparators the first build's
+search, which counted cycles instead of turn-offs, ends at codes 1 and 1
+with 6.0% and 60.4%, and the present search with one settling cycle fewer
+ends at codes 7 and 7 with 7.6% and 63.2% (``signoff sim`` rectifier,
+fast_hot, 1.1 V, on copies of the tree with the logic changed). So the
+final code moves by up to eight steps with details of the search that
+should not matter, because LATE reads 1 only well after the zero and the
+verdict near the boundary is close to random. Neither change was kept:
+the rule in the logic follows the plan, and the cure is a LATE that
+answers near the zero.
 
 Other control schemes on the stage reference
 --------------------------------------------
