@@ -1,4 +1,4 @@
-pulse-skip detector and shunt limiter on a slow VRECT ramp and a fast step
+pulse-skip detector and shunt limiter on a slow VRECT ramp, a fast step and an EMF step
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/limiter.sp
 
@@ -16,9 +16,18 @@ XSTEP vstep 0 skipstep limiter
 CSTEP skipstep 0 20f
 BHSTEP halfstep 0 V=V(vstep)/2
 
+* EMF step, 5 mA in 10 ns at 1 us for 2 us into the 500 pF store
+IEMF 0 vemf PWL(0 0 1u 0 1.01u 5m 3.01u 5m 3.02u 0)
+CEMF vemf 0 500p
+XEMF vemf 0 skipemf limiter
+CEMFS skipemf 0 20f
+* The store starts just under the skip level and droops only a few mV before the step.
+.ic v(vemf)=1.60
+
 .control
 set num_threads=1
-save v(vrect) v(skip) v(half) i(VSUP) v(vstep) v(skipstep) v(halfstep)
+save v(vrect) v(skip) v(half) i(VSUP) v(vstep) v(skipstep) v(halfstep) v(vemf)
+save @m.xlim.xsh.msky130_fd_pr__nfet_01v8[id] @m.xlim.xsh.msky130_fd_pr__nfet_01v8[ibd] @m.xlim.xsh.msky130_fd_pr__nfet_01v8[igidl]
 tran 1n 40u
 
 let skip_on_v = 9
@@ -27,12 +36,18 @@ let shunt_10ua_v = 0
 let iq_ua = 99
 let skip_delay_ns = 9999
 let skip_release_ns = 9999
+let step_vmax = 9
+let shunt_leak_ua = 99
 
 * The shunt is read as the whole block's current, about 1 uA of it quiescent
 let iblock = -i(VSUP)
 meas tran von find v(vrect) when v(skip)=v(half) rise=1
 meas tran voff find v(vrect) when v(skip)=v(half) fall=1
 meas tran iblk find iblock when v(vrect)=1.45 rise=1
+
+* shunt drain terminal: channel, drain junction and GIDL
+let ishunt = @m.xlim.xsh.msky130_fd_pr__nfet_01v8[id] - @m.xlim.xsh.msky130_fd_pr__nfet_01v8[ibd] + @m.xlim.xsh.msky130_fd_pr__nfet_01v8[igidl]
+meas tran ileak find ishunt when v(vrect)=1.45 rise=1
 meas tran tset when v(skipstep)=v(halfstep) rise=1
 meas tran tclr when v(skipstep)=v(halfstep) fall=1
 if length(von) eq 1
@@ -56,6 +71,10 @@ end
 if length(tclr) eq 1
   let skip_release_ns = (tclr - 10e-6)*1e9
 end
+if length(ileak) eq 1
+  let shunt_leak_ua = ileak*1e6
+end
+let step_vmax = vecmax(v(vemf))
 let skip_hyst_mv = (skip_on_v - skip_off_v)*1e3
 let shunt_gap_mv = (shunt_10ua_v - skip_on_v)*1e3
 
@@ -65,6 +84,6 @@ let rising = time lt 20e-6
 let lim_ma_1v8 = vecmax(iblock*(v(vrect) le 1.8)*rising)*1e3
 let vrect_max = vecmax(v(vrect))
 
-print skip_on_v skip_off_v skip_hyst_mv shunt_10ua_v shunt_gap_mv iq_ua lim_ma_1v8 vrect_max skip_delay_ns skip_release_ns
+print skip_on_v skip_off_v skip_hyst_mv shunt_10ua_v shunt_gap_mv iq_ua lim_ma_1v8 vrect_max skip_delay_ns skip_release_ns step_vmax shunt_leak_ua
 .endc
 .end
