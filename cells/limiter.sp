@@ -46,8 +46,10 @@ XSI PG ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.4
 * divider, 6 MOhm
 * T1 is the skip tap and T2 the shunt tap, so both levels are REF over a resistor ratio
 XDT VRECT T1 VSS sky130_fd_pr__res_high_po_0p35 l=991
-XDM T1 T2 VSS sky130_fd_pr__res_high_po_0p35 l=250
-XDB T2 HN VSS sky130_fd_pr__res_high_po_0p35 l=4493
+* XDM is 45 units shorter than first drawn, about 15 mV lower on the shunt level. The shunt
+* no longer lags the slow ramp, so its onset there is close to the DC one.
+XDM T1 T2 VSS sky130_fd_pr__res_high_po_0p35 l=205
+XDB T2 HN VSS sky130_fd_pr__res_high_po_0p35 l=4538
 * hysteresis segment, shorted while SKIP is low, about 18 mV of VRECT
 XDH HN VSS VSS sky130_fd_pr__res_high_po_0p35 l=266
 XH HN SKIPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -55,6 +57,9 @@ XH HN SKIPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2
 * instead of through a time constant of a few us. The ratio is 5 to 1, as the resistors.
 XCT VRECT T1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCB T1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+* T2 is compensated too. Hanging from T1 through 250 kOhm it lagged a fast step by about 12 ns.
+XCT2 VRECT T2 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCB2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * skip comparator
 * two copies of M1, 0.2 uA tail
@@ -85,17 +90,34 @@ XTH TH NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.
 XHA F T2 TH VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XHB DH REF TH VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XHC DH DH VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XHD F DH VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* About 0.2 pF slows F. With almost none here the loop rang at 0.7 V peak to peak on a
-* 500 pF store at 5 mA, and a few mV of ringing is still left with it.
-XCF F VRECT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* twice XHC, so F stays at VRECT until XHA carries twice XHB. With equal sizes F sagged by
+* 80 mV at fast_hot once the boost was on, and the shunt started 40 mV early there.
+XHD F DH VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* F is a current node: XFD takes what XHA pulls beyond XHD, and XP mirrors it
+XFD F F VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* tail boost
+* XBPA is one copy of M3, on while SKIP is high, and XBT mirrors NB 16 times, about 1.7 uA
+XBS BS SKIPB VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XBPA NB PG BS VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* a few nA hold NB near its threshold for the kick
+XBPK NB PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XBN NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* SKIP comes about 60 ns after a fast edge, too late for an EMF step. XCK kicks NB with
+* the edge instead, several uA of tail at 10 mV/ns.
+XCK VRECT NB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XBT TH NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * shunt
-* F idles at VRECT, so XP and the shunt draw nothing below the shunt level
-XP G F VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 500 kOhm, 4 uA of drive at most
+* 19 times XFD, long against its leakage at fast_hot, where F sits a few tens of mV under VRECT
+XP G F VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* takes the leakage of XP
 XRG G VSS VSS sky130_fd_pr__res_high_po_0p35 l=500
-* standard Vt for pA of leakage, over 6 mA at 1.8 V
-XSH VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* XMD and XSH are a 1 to 200 mirror, so G is a diode node that follows XP within a few ns
+* and the store is the only slow pole of the loop. Driven through XRG alone, with 0.2 pF
+* on F, the shunt swung VRECT between 1.2 and 4.3 V on a 500 pF store fed with 5 mA.
+XMD G G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* standard Vt for pA of leakage, wider and shorter for the mirror ratio
+XSH VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=1 as=24.36 ad=24.36 ps=168.58 pd=168.58
 
 .ends limiter
