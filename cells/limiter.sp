@@ -100,12 +100,12 @@ XFD F F VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 nf=1 as=0.12 ad=0.1
 * XBPA is one copy of M3, on while SKIP is high, and XBT mirrors NB 16 times, about 1.7 uA
 XBS BS SKIPB VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XBPA NB PG BS VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* a few nA hold NB near its threshold for the kick
+* a few nA at all times
 XBPK NB PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XBN NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* SKIP comes about 60 ns after a fast edge, too late for an EMF step. XCK kicks NB with
-* the edge instead, several uA of tail at 10 mV/ns.
-XCK VRECT NB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* No capacitor from VRECT kicks NB, although SKIP comes about 60 ns after a fast edge. A kick
+* held an EMF step to 1.85 V, but it also fed the tail while VRECT rose at start-up with the
+* reference still off, and the shunt then drew about 0.4 mA and held VRECT near 0.8 V.
 XBT TH NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * shunt
