@@ -619,3 +619,21 @@ turn-off a branch that answers within about 1 ns on a 10 mV/ns ramp.
 With about 44 uA of the 60 uA budget in the two drivers, such branches
 can only be biased up for the few ns around each edge, as the plan's
 armed set already proposes for the turn-on.
+
+Shunt on a fast EMF step
+------------------------
+
+The limiter bench now feeds 5 mA, rising in 10 ns, into 500 pF from 1.60 V.
+The first-build shunt, whose gate was driven through 500 kOhm from a
+mirror with 0.2 pF on its input, could not follow that and swung VRECT
+between about 1.2 and 4.3 V (``signoff sim`` limiter, every corner). Its
+gate is now the diode of a 1 to 200 mirror fed by a current-mode driver, so
+the store is the only slow pole, the T2 tap is compensated like T1, and the
+shunt amplifier's tail is raised while SKIP is high. The step then settles
+at 1.80 to 1.81 V but still peaks at 2.25 to 2.30 V, because the shunt
+reaches 1 mA only 38 to 54 ns after T2 crosses REF (same runs). A capacitor
+from VRECT that kicked the tail with the edge held the peak to 1.85 V, but
+it also biased the tail during start-up, before the reference was up, and
+the shunt then held the whole IP at 0.83 V at tt (``signoff sim``
+rectifier, tt, 1.0 V), so it was removed. The shunt device alone leaks
+0.002 to 0.08 nA at 1.45 V, far inside the plan's 0.5 uA.
