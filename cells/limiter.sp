@@ -58,6 +58,8 @@ XH HN SKIPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2
 XCT VRECT T1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCB T1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 * T2 is compensated too. Hanging from T1 through 250 kOhm it lagged a fast step by about 12 ns.
+* The capacitors are 5.1 to 1 against the resistors' 3.8 to 4.0, so T2 first takes 0.84 of a
+* fast VRECT step instead of 0.79 to 0.80, a small lead for the shunt.
 XCT2 VRECT T2 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCB2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

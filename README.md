@@ -38,8 +38,14 @@ Above about 1.67 V the comparators skip pump pulses, and a shunt about
 
 All figures are schematic transistor-level figures with the calibration logic
 co-simulated in ngspice through d_cosim; no layout is drawn yet. They come
-from `signoff run signoff/iroboost.toml` on the tree of this commit, whose
-report CI prints again.
+from `signoff run signoff/iroboost.toml` on tree e146f28, whose report CI
+printed. The limiter has changed since then. Its three rows below the POR
+row come from `signoff sim signoff/iroboost.toml limiter` at each corner on
+this tree. The full sign-off run has not been made on this tree, and the
+rectifier figures may move with the new limiter. With it, `signoff sim`
+rectifier at fast_hot and 1.1 V gave 1.558 V, 64.3% and 7.2% of reverse
+charge at codes 7 and 7, against 1.521 V, 59.1% and 13.0% at codes 9 and
+7 on e146f28.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -183,8 +189,8 @@ took the run from 327 to 260 seconds in a pair of `make typ`-style runs
 made side by side with other simulations on the machine, with VRECT,
 PCE and reverse charge within 1.4 mV, 0.05 points and 0.08 points. `make typ`
 reads 1.572 V, 75.0% and 157.2%, a little off the sign-off run's 1.565 V
-and 74.7%. `.ci/run` in a fresh clone with an empty HOME, installs
-included, took 16.6 minutes on 8 cores, alone on the machine, and ended
+and 74.7%. `.ci/run` in a fresh clone of e146f28 with an empty
+HOME, installs included, took 16.6 minutes on 8 cores, alone on the machine, and ended
 SIGNOFF OPEN with 13 pytest tests passed. Its `signoff run` has 18
 rectifier runs, six of them 200 cycles long. A stage bench run takes
 about 7 seconds and a fixed-code core run about 90 seconds.
