@@ -1,4 +1,4 @@
-pulse-skip detector and shunt limiter on a slow VRECT ramp, a fast step and an EMF step
+pulse-skip detector and shunt limiter on a slow VRECT ramp, a fast step, an EMF step and a start-up ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/limiter.sp
 
@@ -16,6 +16,12 @@ XSTEP vstep 0 skipstep limiter
 CSTEP skipstep 0 20f
 BHSTEP halfstep 0 V=V(vstep)/2
 
+* start-up ramp, 0 to 1.4 V in 20 us, with the reference still coming up
+VLOW suplow 0 PWL(0 0 20u 1.4 40u 1.4)
+RLOW suplow vlow 10
+XLOW vlow 0 skiplow limiter
+CLOWS skiplow 0 20f
+
 * EMF step, 5 mA in 10 ns at 1 us for 2 us into the 500 pF store
 IEMF 0 vemf PWL(0 0 1u 0 1.01u 5m 3.01u 5m 3.02u 0)
 CEMF vemf 0 500p
@@ -26,7 +32,7 @@ CEMFS skipemf 0 20f
 
 .control
 set num_threads=1
-save v(vrect) v(skip) v(half) i(VSUP) v(vstep) v(skipstep) v(halfstep) v(vemf)
+save v(vrect) v(skip) v(half) i(VSUP) v(vstep) v(skipstep) v(halfstep) v(vemf) v(vlow) v(skiplow)
 save @m.xlim.xsh.msky130_fd_pr__nfet_01v8[id] @m.xlim.xsh.msky130_fd_pr__nfet_01v8[ibd] @m.xlim.xsh.msky130_fd_pr__nfet_01v8[igidl]
 tran 1n 40u
 
@@ -37,6 +43,7 @@ let iq_ua = 99
 let skip_delay_ns = 9999
 let skip_release_ns = 9999
 let step_vmax = 9
+let skip_low_v = 9
 let shunt_leak_ua = 99
 
 * The shunt is read as the whole block's current, about 1 uA of it quiescent
@@ -75,6 +82,9 @@ if length(ileak) eq 1
   let shunt_leak_ua = ileak*1e6
 end
 let step_vmax = vecmax(v(vemf))
+* SKIP must stay low from the POR's lowest release level (0.8 V) to 1.2 V. Below that the
+* comparators hold the start-up gate mode and ignore it.
+let skip_low_v = vecmax(v(skiplow)*(v(vlow) gt 0.8)*(v(vlow) lt 1.2))
 let skip_hyst_mv = (skip_on_v - skip_off_v)*1e3
 let shunt_gap_mv = (shunt_10ua_v - skip_on_v)*1e3
 
@@ -84,6 +94,6 @@ let rising = time lt 20e-6
 let lim_ma_1v8 = vecmax(iblock*(v(vrect) le 1.8)*rising)*1e3
 let vrect_max = vecmax(v(vrect))
 
-print skip_on_v skip_off_v skip_hyst_mv shunt_10ua_v shunt_gap_mv iq_ua lim_ma_1v8 vrect_max skip_delay_ns skip_release_ns step_vmax shunt_leak_ua
+print skip_on_v skip_off_v skip_hyst_mv shunt_10ua_v shunt_gap_mv iq_ua lim_ma_1v8 vrect_max skip_delay_ns skip_release_ns step_vmax shunt_leak_ua skip_low_v
 .endc
 .end

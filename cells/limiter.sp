@@ -80,8 +80,25 @@ XS2N D2 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8
 * output buffer
 XI1P SN D2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XI1N SN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* SKIPB = NAND(SN, RDY)
 XI2P SKIPB SN VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XI2N SKIPB SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XI2Q SKIPB RDY VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XI2N SKIPB SN I2M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XI2M I2M RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* reference ready
+* Until the core runs, REF is low and the comparator reads VRECT as over the level, so at
+* ss and 0 C SKIP stayed high up to VRECT = 0.98 V and withheld every pump set after the
+* handover at 0.9 V amplitude. XRU is lvt, so that RDYB is held high from the POR's release
+* level at ss and 0 C, and long, because it still sees VRECT minus REF, up to 0.45 V, once
+* the core runs.
+XRU RDYB REF VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* the diode under XRD puts the threshold near two NMOS thresholds, so RDY waits for REF to
+* come near its final 1.37 V instead of rising with it from 0.5 V
+XRD RDYB REF RDS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRDD RDS RDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRIP RDY RDYB VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRIN RDY RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * drives both comparators' SKIP inputs
 XI3P SKIP SKIPB VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XI3N SKIP SKIPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

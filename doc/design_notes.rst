@@ -637,3 +637,30 @@ it also biased the tail during start-up, before the reference was up, and
 the shunt then held the whole IP at 0.83 V at tt (``signoff sim``
 rectifier, tt, 1.0 V), so it was removed. The shunt device alone leaks
 0.002 to 0.08 nA at 1.45 V, far inside the plan's 0.5 uA.
+
+SKIP before the reference is up
+-------------------------------
+
+With the new limiter the full ``signoff run`` on tree 56ff948 missed
+settle_cycles at slow_cold (never, against 1.3 cycles on e146f28) and
+pce_min at fast_hot and 1.0 V (53.5%, codes 7 and 3). At ss and 0 C the
+limiter's reference core starts late, so its comparator sees REF near 0 V
+and reads VRECT as over the skip level: SKIP stayed high up to VRECT =
+0.98 V on a start-up ramp and withheld every pump set after the handover
+at 0.9 V amplitude, where VRECT fell to 0.825 V and calibration never
+ended (``signoff sim`` rectifier, slow_cold, 0.9 V). SKIP is now gated by a
+reference-ready signal: an inverter whose input is REF, with a long lvt
+pull-up and a pull-down over a diode, so that it switches only near two
+NMOS thresholds, when REF is close to its final 1.37 V. A start-up ramp
+(0 to 1.4 V in 20 us) joins the limiter bench, with the new row
+skip_startup: SKIP at most 0.1 V while VRECT rises from 0.8 to 1.2 V. It
+reads 4.4e-5, 7.5e-6 and 8.7e-5 V at tt, slow_cold and fast_hot, and the
+other limiter rows are unchanged (``signoff sim`` limiter, each corner).
+With the gate, ``signoff sim`` rectifier gives 0.932 V, 54.9% and settling
+in 1.3 cycles at slow_cold and 0.9 V (calibration still never ends, as on
+e146f28), 1.5934 V and 71.9% at fast_hot and 1.0 V (codes 7 and 9), and
+1.5645 V and 74.7% at tt and 1.0 V. At fast_hot and 1.0 V the two trees
+differ in the codes that the search ended on (7 and 3 without the gate, 7
+and 9 with it); whether SKIP rose there during start-up was not traced,
+because the rectifier bench does not save it. That the operating mode
+depends on such details is listed as mode_robustness.

@@ -74,6 +74,7 @@ charge at codes 7 and 7, against 1.521 V, 59.1% and 13.0% at codes 9 and
 | bias start-up from VDDA at 0.8 V (us) | at most 2 | 0.33 | 0.54 | 0.24 | met |
 | POR release and falling level (V) | release 0.75 to 0.85, 150 mV apart | 0.82, 0.64 | 0.80, 0.59 | 0.83, 0.67 | met |
 | skip level (V), shunt onset above it (mV) | 1.60 to 1.72, at least 80 | 1.67, 98 | 1.68, 99 | 1.67, 92 | met |
+| SKIP while VRECT rises from 0.8 to 1.2 V at start-up (V) | at most 0.1 | 4.4e-5 | 7.5e-6 | 8.7e-5 | met |
 | shunt device current at VRECT 1.45 V (nA) | at most 500 | 0.006 | 0.002 | 0.08 | met |
 | peak VRECT, 5 mA step in 10 ns into 500 pF (V) | at most 1.8 | 2.28 | 2.30 | 2.25 | not met |
 | calibration logic testbench failures | 0 | 0 | | | met |
