@@ -38,14 +38,8 @@ Above about 1.67 V the comparators skip pump pulses, and a shunt about
 
 All figures are schematic transistor-level figures with the calibration logic
 co-simulated in ngspice through d_cosim; no layout is drawn yet. They come
-from `signoff run signoff/iroboost.toml` on tree e146f28, whose report CI
-printed. The limiter has changed since then. Its three rows below the POR
-row come from `signoff sim signoff/iroboost.toml limiter` at each corner on
-this tree. The full sign-off run has not been made on this tree, and the
-rectifier figures may move with the new limiter. With it, `signoff sim`
-rectifier at fast_hot and 1.1 V gave 1.558 V, 64.3% and 7.2% of reverse
-charge at codes 7 and 7, against 1.521 V, 59.1% and 13.0% at codes 9 and
-7 on e146f28.
+from `signoff run signoff/iroboost.toml` in `.ci/run` on a fresh clone of
+tree d464ccf, whose report CI printed.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -53,19 +47,19 @@ charge at codes 7 and 7, against 1.521 V, 59.1% and 13.0% at codes 9 and
 | PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.7 | 65.5 | 71.9 | met on the schematic |
 | VCR at 1.0 V, 3 kOhm (%) | | 156 | 133 | 159 | |
 | power stage under ideal gate timing, 1.0 V, 3 kOhm (%) | at least 70 at slow_cold | 82.8 | 72.1 | 86.5 | met |
-| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.64 | met |
-| PCE at 1.1 V, 6 kOhm, fast_hot (%) | printed | | | 53.1 | |
-| reverse charge at the corner's own amplitude (%) | at most 5 | 5.2 | 1.6 | 13.0 | not met |
-| reverse charge, five mismatch samples at tt (%) | at most 5 | 9.7 to 16.1 | | | not met |
-| reverse charge after the EMF rises from 0.9 to 1.1 V (%) | at most 5 | 12.2 | 22.6 | 7.9 | not met |
-| reverse charge after the EMF falls from 1.1 to 0.9 V (%) | at most 5 | 2.9 | 1.4 | 5.8 | not met at fast_hot |
-| VRECT after the EMF falls from 1.1 to 0.9 V (V) | at least 1.0 | 0.66 | 0.92 | 1.29 | not met at tt and slow_cold |
-| cycles from reset release to DONE | at most 150 | 44 | never | 48 | not met at slow_cold |
-| cycles from reset release to VRECT settled | at most 150 | 43 | 1 | 103 | met as measured |
-| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 52.7 | | | met |
-| X above VRECT at turn-on (V) | at most 0.3 | 0.30 | 0.25 | 0.59 | not met |
-| lowest coil terminal (V) | at least -0.25 | -0.06 | -0.07 | -0.18 | met |
-| largest voltage on a power device (V) | at most 1.95 | 1.87 | 1.18 | 2.17 | not met at fast_hot |
+| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.65 | met |
+| PCE at 1.1 V, 6 kOhm, fast_hot (%) | printed | | | 53.2 | |
+| reverse charge at the corner's own amplitude (%) | at most 5 | 5.2 | 1.6 | 9.9 | not met |
+| reverse charge, five mismatch samples at tt (%) | at most 5 | 8.6 to 16.2 | | | not met |
+| reverse charge after the EMF rises from 0.9 to 1.1 V (%) | at most 5 | 9.9 | 23.0 | 6.0 | not met |
+| reverse charge after the EMF falls from 1.1 to 0.9 V (%) | at most 5 | 10.2 | 1.2 | 5.3 | not met at tt and fast_hot |
+| VRECT after the EMF falls from 1.1 to 0.9 V (V) | at least 1.0 | 0.69 | 0.88 | 1.22 | not met at tt and slow_cold |
+| cycles from reset release to DONE | at most 150 | 44 | never | 47 | not met at slow_cold |
+| cycles from reset release to VRECT settled | at most 150 | 43 | 1 | 99 | met as measured |
+| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 52.8 | | | met |
+| X above VRECT at turn-on (V) | at most 0.3 | 0.30 | 0.25 | 0.64 | not met at fast_hot |
+| lowest coil terminal (V) | at least -0.25 | -0.06 | -0.07 | -0.14 | met |
+| largest voltage on a power device (V) | at most 1.95 | 1.86 | 1.18 | 2.13 | not met at fast_hot |
 | gate edges in a half-cycle of an X ramp, codes 0, 8 and 15 | exactly 2 | 2 | 2 | 2 | met |
 | code 0 turn-off after X falls through VRECT at 10 mV/ns (ns) | at most 0, stretch | 1.9 | 4.4 | 5.8 | not met |
 | driver VDDA current with the real gate load (uA) | at most 14.5, stretch | 13.7 | 9.9 | 42.1 | not met at fast_hot |
@@ -86,8 +80,8 @@ driver and turn-on benches run one comparator at the corner's VRECT (1.2,
 1.0 and 1.8 V), the turn-on delay at 0.85 V. At slow_cold and 0.9 V the
 comparators take over near 0.93 V, their driver is too slow at that
 supply, and DONE never rises; the settling figure of that run means
-little. Two of the five mismatch samples at tt settle in a lossy mode at
-0.84 and 0.89 V. The stretch row (PCE of at least 80% at tt) reads 74.7%.
+little. Three of the five mismatch samples at tt settle in a lossy mode
+at 0.88 to 0.90 V, with 25.8 to 27.5% PCE. The stretch row (PCE of at least 80% at tt) reads 74.7%.
 The model rows are not measured, because the model is not built.
 
 At tt, 1.0 V and 3 kOhm the whole IP gives 74.7% against 82.8% for the
@@ -190,9 +184,11 @@ took the run from 327 to 260 seconds in a pair of `make typ`-style runs
 made side by side with other simulations on the machine, with VRECT,
 PCE and reverse charge within 1.4 mV, 0.05 points and 0.08 points. `make typ`
 reads 1.572 V, 75.0% and 157.2%, a little off the sign-off run's 1.565 V
-and 74.7%. `.ci/run` in a fresh clone of e146f28 with an empty
-HOME, installs included, took 16.6 minutes on 8 cores, alone on the machine, and ended
-SIGNOFF OPEN with 13 pytest tests passed. Its `signoff run` has 18
+and 74.7%. `.ci/run` in a fresh clone of d464ccf with an empty
+HOME, installs included, took 15.4 minutes on 8 cores, with four other
+single-core ngspice runs on the machine for about 5 of them, and ended
+SIGNOFF OPEN with 13 pytest tests passed (16.6 minutes alone on the
+machine for e146f28). Its `signoff run` has 18
 rectifier runs, six of them 200 cycles long. A stage bench run takes
 about 7 seconds and a fixed-code core run about 90 seconds.
 
