@@ -664,3 +664,37 @@ differ in the codes that the search ended on (7 and 3 without the gate, 7
 and 9 with it); whether SKIP rose there during start-up was not traced,
 because the rectifier bench does not save it. That the operating mode
 depends on such details is listed as mode_robustness.
+
+The lossy mode of the mismatch samples
+--------------------------------------
+
+In d464ccf's sign-off run three of the five mismatch samples at tt end
+near 0.88 V with about 26% PCE. We reran the five samples with the
+comparators' internal nodes saved (``signoff sim`` rectifier, tt, 1.0 V,
+five samples, on a copy of the tree whose bench saves them; the figures
+match the sign-off run's) and read sample 4 (codes 13 and 7), which
+falls, against sample 5 (the same codes, 1.48 V), which does not.
+
+Sample 4 climbs normally to 1.41 V and DONE rises at 4.8 us. VRECT then
+falls to 1.21 V at 6 us, 1.06 V at 7 us and 0.88 V from 8 us. At 5 and
+6 us the switches already open 4 to 6 ns after X falls through VRECT,
+because the reset comes from the end of the blanking or from the
+trimmed branch a few ns after the zero. In one half-cycle near 7 us the
+reset never comes: X2 falls below VRECT with the switch on, X stays
+only a little below VRECT, so the sense branch sees a small overdrive
+and SN stays high for 32 ns, and the second reset (SN low after QF)
+waits for it; the pump conducts backwards for most of the next
+half-cycle. In the settled low state (9 us, VRECT 0.88 V) each pump
+opens 8 to 10 ns after X falls through VRECT, 5 ns of it the driver at
+VDDA 0.88 V. The other pump's set branch fires 1.5 ns after its X
+rises, but the set waits until the first pump is off (the two switches
+never overlap), so S rises 18 ns after the crossing, X rises 0.65 V above
+VRECT and most of the pulse passes the body diode. Late turn-off delays
+the other pump's turn-on, the low VDDA slows both, and the state holds
+itself. In the nominal run and sample 5 the switch opens 0.5 to 1.5 ns
+after X falls through VRECT, at the end of the blanking.
+
+The low state is therefore the turn-off timing (turn_off_timing) seen
+from the other side: a circuit that opens the switch within about 1 ns
+of the zero at VDDA down to 0.85 V would remove it. No change was made
+for this note.
