@@ -676,23 +676,19 @@ match the sign-off run's) and read sample 4 (codes 13 and 7), which
 falls, against sample 5 (the same codes, 1.48 V), which does not.
 
 Sample 4 climbs normally to 1.41 V and DONE rises at 4.8 us. VRECT then
-falls to 1.21 V at 6 us, 1.06 V at 7 us and 0.88 V from 8 us. At 5 and
-6 us the switches already open 4 to 6 ns after X falls through VRECT,
-because the reset comes from the end of the blanking or from the
-trimmed branch a few ns after the zero. In one half-cycle near 7 us the
-reset never comes: X2 falls below VRECT with the switch on, X stays
-only a little below VRECT, so the sense branch sees a small overdrive
-and SN stays high for 32 ns, and the second reset (SN low after QF)
-waits for it; the pump conducts backwards for most of the next
-half-cycle. In the settled low state (9 us, VRECT 0.88 V) each pump
-opens 8 to 10 ns after X falls through VRECT, 5 ns of it the driver at
-VDDA 0.88 V. The other pump's set branch fires 1.5 ns after its X
-rises, but the set waits until the first pump is off (the two switches
-never overlap), so S rises 18 ns after the crossing, X rises 0.65 V above
-VRECT and most of the pulse passes the body diode. Late turn-off delays
-the other pump's turn-on, the low VDDA slows both, and the state holds
-itself. In the nominal run and sample 5 the switch opens 0.5 to 1.5 ns
-after X falls through VRECT, at the end of the blanking.
+falls to 1.21 V at 6 us, 1.06 V at 7 us and 0.88 V from 8 us. At 5 us
+one switch and at 6 us both open 4 to 6 ns after X falls through VRECT:
+the trimmed branch fires 2.5 to 4 ns after X falls, once the blanking has
+ended, and the driver adds 1 to 2 ns. In the settled low state (9 us,
+VRECT 0.88 V) each pump opens 8.6 to 9.8 ns after X falls through VRECT,
+5 ns of it from R to the gate at VDDA 0.88 V. The other pump's set
+branch fires 1.5 ns after its X rises, but the set waits until the first
+pump is off (the two switches never overlap), so S rises 18.7 ns after
+the crossing, X rises 0.65 V above VRECT, and 25 ns of the 37 ns pulse
+pass the body diode. Late turn-off delays the other pump's turn-on, the
+low VDDA slows both, and the state holds itself. In the nominal run and
+sample 5 the switches open 0.5 to 1.5 ns after X falls through VRECT, at
+the end of the blanking.
 
 The low state is therefore the turn-off timing (turn_off_timing) seen
 from the other side: a circuit that opens the switch within about 1 ns
