@@ -694,3 +694,35 @@ The low state is therefore the turn-off timing (turn_off_timing) seen
 from the other side: a circuit that opens the switch within about 1 ns
 of the zero at VDDA down to 0.85 V would remove it. No change was made
 for this note.
+
+Reset by the other pump's set branch
+------------------------------------
+
+Following the lossy mode above, we let the other pump's set branch end a
+pulse: the second reset became RL = OAI21(SNB, OTH, QF), where OTH is the
+other comparator's ON, so a switch that is still on, 5 ns after it was
+set, opens as soon as the other X rises above its set level, and the other
+pump's set no longer waits for it. ``signoff sim`` rectifier on a copy of
+the tree, against d464ccf's sign-off run:
+
+=====================================  ====================  ====================
+run                                    d464ccf               with OTH
+=====================================  ====================  ====================
+tt, 1.0 V                              1.564 V, 74.7%, 5.2%  1.564 V, 74.7%, 5.2%
+tt mismatch samples, VRECT (V)         0.88 to 1.48          0.94 to 1.35
+tt mismatch samples, PCE (%)           25.8 to 72.5          43.2 to 65.9
+tt mismatch samples, reverse (%)       8.6 to 16.2           7.0 to 18.3
+slow_cold, 1.0 V                       1.333 V, 65.5%        1.334 V, 65.5%
+slow_cold, 0.9 V                       0.932 V, 54.9%        0.932 V, 54.7%
+fast_hot, 1.0 V                        1.593 V, 71.9%        1.607 V, 72.2%
+fast_hot, 1.1 V                        1.573 V, 63.0%, 9.9%  1.494 V, 60.1%, 15.7%
+fast_hot, 1.1 V, 6 kOhm                1.647 V, 53.2%        1.561 V, 46.7%
+=====================================  ====================  ====================
+
+Only one sample stays low (sample 1, 0.94 V and 43.2%, where RFP or RFN
+falls to -0.54 V), and the mean PCE of the five samples rises from 43.3%
+to 59.5%, but the worst reverse charge of the samples and at fast_hot
+both grow, and the fast_hot search ends at later codes (11 and 9, 10 and
+11 at 6 kOhm). Those are the rows, so the change was not kept. The
+comparator, driver and turn-on benches gave the same figures with it at
+each corner.
