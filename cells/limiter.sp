@@ -80,7 +80,8 @@ XS2N D2 NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8
 * output buffer
 XI1P SN D2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XI1N SN D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* SKIPB = NAND(SN, RDY)
+* SKIPB = NAND(SN, RDY); the series NMOS pair is twice the old inverter's width, so that
+* SKIPB falls about as fast as before
 XI2P SKIPB SN VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XI2Q SKIPB RDY VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XI2N SKIPB SN I2M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -97,6 +98,7 @@ XRU RDYB REF VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 as=0.12 ad=
 * come near its final 1.37 V instead of rising with it from 0.5 V
 XRD RDYB REF RDS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRDD RDS RDS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* RDY inverter at minimum size: it switches once, at start-up
 XRIP RDY RDYB VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRIN RDY RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * drives both comparators' SKIP inputs

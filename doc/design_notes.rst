@@ -641,7 +641,8 @@ rectifier, tt, 1.0 V), so it was removed. The shunt device alone leaks
 SKIP before the reference is up
 -------------------------------
 
-With the new limiter the full ``signoff run`` on tree 56ff948 missed
+With the new limiter the full ``signoff run`` that CI made on the
+previous submission missed
 settle_cycles at slow_cold (never, against 1.3 cycles on e146f28) and
 pce_min at fast_hot and 1.0 V (53.5%, codes 7 and 3). At ss and 0 C the
 limiter's reference core starts late, so its comparator sees REF near 0 V
@@ -686,9 +687,10 @@ branch fires 1.5 ns after its X rises, but the set waits until the first
 pump is off (the two switches never overlap), so S rises 18.7 ns after
 the crossing, X rises 0.65 V above VRECT, and 25 ns of the 37 ns pulse
 pass the body diode. Late turn-off delays the other pump's turn-on, the
-low VDDA slows both, and the state holds itself. In the nominal run and
-sample 5 the switches open 0.5 to 1.5 ns after X falls through VRECT, at
-the end of the blanking.
+low VDDA slows both, and the state holds itself. In the nominal run the
+switches open 1.0 to 1.1 ns after X falls through VRECT, at the end of
+the blanking, and in sample 5 2.4 to 2.5 ns after it, one from the end of
+the blanking and one from the trimmed branch.
 
 The low state is therefore the turn-off timing (turn_off_timing) seen
 from the other side: a circuit that opens the switch within about 1 ns

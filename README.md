@@ -15,7 +15,9 @@ can exceed the coil amplitude. Two common-gate comparators time the PMOS pump
 switches, and their turn-off levels are trimmed against a sense latch that
 tells whether each switch opened before or after its current reached zero.
 Above about 1.67 V the comparators skip pump pulses, and a shunt about
-100 mV higher catches fast transients.
+100 mV higher catches fast transients. Skipping waits until the limiter's
+reference is up, so that a late reference cannot withhold pulses at
+start-up.
 
 ## Block diagram
 
@@ -81,7 +83,8 @@ driver and turn-on benches run one comparator at the corner's VRECT (1.2,
 comparators take over near 0.93 V, their driver is too slow at that
 supply, and DONE never rises; the settling figure of that run means
 little. Three of the five mismatch samples at tt settle in a lossy mode
-at 0.88 to 0.90 V, with 25.8 to 27.5% PCE. The stretch row (PCE of at least 80% at tt) reads 74.7%.
+at 0.88 to 0.90 V, with 25.8 to 27.5% PCE (see `doc/design_notes.rst`).
+The stretch row (PCE of at least 80% at tt) reads 74.7%.
 The model rows are not measured, because the model is not built.
 
 At tt, 1.0 V and 3 kOhm the whole IP gives 74.7% against 82.8% for the
