@@ -725,6 +725,11 @@ Only one sample stays low (sample 1, 0.94 V and 43.2%, where RFP or RFN
 falls to -0.54 V), and the mean PCE of the five samples rises from 43.3%
 to 59.5%, but the worst reverse charge of the samples and at fast_hot
 both grow, and the fast_hot search ends at later codes (11 and 9, 10 and
-11 at 6 kOhm). Those are the rows, so the change was not kept. The
+11 at 6 kOhm). In the fixed-code core at ff, 70 C and 1.1 V (where it
+settles near 1.36 V with the bench's ideal 1 uA bias), the change moved
+the reverse charge at codes 3, 7 and 11 from 20.5, 18.8 and 22.9% to
+21.6, 22.0 and 22.9%, so at fast_hot it adds reverse charge of its own,
+not only through the search. Those are the rows, so the change was not
+kept. The
 comparator, driver and turn-on benches gave the same figures with it at
 each corner.
