@@ -733,3 +733,44 @@ not only through the search. Those are the rows, so the change was not
 kept. The
 comparator, driver and turn-on benches gave the same figures with it at
 each corner.
+
+Strobes only on trimmed turn-offs
+---------------------------------
+
+The plan counts only comparator turn-offs as strobes for the search. Here
+every turn-off strobes the sense latch, including those of the second
+reset (X below VRECT after QF), which the code does not decide. We added a
+latch TV in each comparator, set when the trimmed path (RN) resets the
+switch and cleared by the next set (S), and made the sense latch's strobe
+NAND(GD, EN, TV). A trial that sees fewer than four strobes then clears
+its bit, so a code whose trimmed level never acts moves earlier. Variant A
+had the latch's PMOS on S at 0.84 by 0.35 um, variant B at 0.42 by 0.35 um
+to load S less. ``signoff sim`` rectifier on a copy of the tree, against
+d464ccf's sign-off run (VRECT, PCE, reverse charge):
+
+==========================  ======================  ======================  ======================
+run                         d464ccf                 A                       B
+==========================  ======================  ======================  ======================
+tt, 1.0 V                   1.564, 74.7, 5.2        1.563, 74.5, 5.2        1.563, 74.5, 5.2
+X above VRECT, tt (V)       0.30                    0.32                    0.31
+mismatch samples, VRECT     0.88 to 1.48            0.85 to 1.43            0.90 to 1.44
+mismatch samples, PCE       25.8 to 72.5            21.0 to 71.1            28.6 to 72.0
+mismatch samples, reverse   8.6 to 16.2             5.6 to 15.8             4.9 to 17.4
+slow_cold, 1.0 V            1.333, 65.5, 16.0       1.328, 64.4, 18.3       1.183, 55.3, 21.3
+slow_cold, 0.9 V            0.932, 54.9, 1.6        0.933, 55.0, 1.7        not run
+fast_hot, 1.0 V             1.593, 71.9, 6.6        1.571, 70.9, 6.6        1.520, 62.0, 11.3
+fast_hot, 1.1 V             1.573, 63.0, 9.9        1.552, 63.1, 7.4        1.577, 64.6, 6.6
+fast_hot, 1.1 V, 6 kOhm     1.647, 53.2, 25.2       1.636, 49.7, 22.1       not run
+==========================  ======================  ======================  ======================
+
+Both cut the reverse charge at fast_hot and 1.1 V (to 7.4 and 6.6%), and
+A left two samples low instead of three. But the set path carries the
+latch's extra gate: X's overshoot at tt went from 0.30 to 0.31 and 0.32 V,
+over the 0.3 V that d464ccf meets there. The turn-on delay at slow_cold
+and VDDA 0.85 V went from 38.2 to 38.7 ns with A (turn_on bench), and
+code 0's turn-off moved 0.06 to 0.13 ns later (comparator bench). B, whose
+only difference is the smaller PMOS, dropped slow_cold at 1.0 V to 1.18 V
+and 55.3%, below pce_min, so the outcome still turns on details of this
+size (mode_robustness). Neither was kept. The strobe rule should come back
+with the faster turn-off that the control rows need, with the latch
+cleared from a node off the set path.
