@@ -764,11 +764,11 @@ fast_hot, 1.1 V, 6 kOhm     1.647, 53.2, 25.2       1.636, 49.7, 22.1       not 
 ==========================  ======================  ======================  ======================
 
 Both cut the reverse charge at fast_hot and 1.1 V (to 7.4 and 6.6%), and
-A left two samples low instead of three. But the set path carries the
+each left two samples low (0.85 to 0.99 V) instead of three. But the set path carries the
 latch's extra gate: X's overshoot at tt went from 0.30 to 0.31 and 0.32 V,
 over the 0.3 V that d464ccf meets there. The turn-on delay at slow_cold
 and VDDA 0.85 V went from 38.2 to 38.7 ns with A (turn_on bench), and
-code 0's turn-off moved 0.06 to 0.13 ns later (comparator bench). B, whose
+code 0's turn-off moved 0.05 to 0.13 ns later (comparator bench). B, whose
 only difference is the smaller PMOS, dropped slow_cold at 1.0 V to 1.18 V
 and 55.3%, below pce_min, so the outcome still turns on details of this
 size (mode_robustness). Neither was kept. The strobe rule should come back
