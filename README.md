@@ -187,11 +187,10 @@ took the run from 327 to 260 seconds in a pair of `make typ`-style runs
 made side by side with other simulations on the machine, with VRECT,
 PCE and reverse charge within 1.4 mV, 0.05 points and 0.08 points. `make typ`
 reads 1.572 V, 75.0% and 157.2%, a little off the sign-off run's 1.565 V
-and 74.7%. `.ci/run` in a fresh clone of d464ccf with an empty
-HOME, installs included, took 15.4 minutes on 8 cores, with three or four other
-single-core ngspice runs on the machine for about 4 of them, and ended
-SIGNOFF OPEN with 13 pytest tests passed (16.6 minutes alone on the
-machine for e146f28). Its `signoff run` has 18
+and 74.7%. `.ci/run` in a fresh clone of 02eeabd, whose circuits and
+benches are this tree's, with an empty HOME, installs included, took 14.2
+minutes on 8 cores, alone on the machine, and ended SIGNOFF OPEN with 13
+pytest tests passed, with the same figures as d464ccf's run. Its `signoff run` has 18
 rectifier runs, six of them 200 cycles long. A stage bench run takes
 about 7 seconds and a fixed-code core run about 90 seconds.
 
