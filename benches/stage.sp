@@ -7,6 +7,9 @@ iroboost power stage with ideal gate timing
 .param freq=13.56meg period={1/freq} cycles=100
 .csparam tstop={cycles*period}
 .csparam tstart={(cycles-10)*period}
+* maximum time step, quartered to show that the figures have converged
+.param tmax=0.2n
+.csparam step_max={tmax}
 
 * coil: L = 1 uH, Q = 20, resonant at 13.56 MHz, EMF ramped over 1 us
 BEMF emf rfn V = {vdd}*min(time/1u, 1)*sin(2*pi*freq*time)
@@ -36,21 +39,24 @@ CL load 0 500p
 * falls through VRECT plus voff, toff late, once the blanking after the
 * turn-on has passed. Matched lines make the delays. The blanking must
 * outlast toff, or the reset acts on X from before the turn-on.
-.param ton=0.5n toff=1n voff=0 tarm=4n tblank=1.5n
-BSET1 set1 0 V = v(x1) > v(out) ? 1 : 0
-BSET2 set2 0 V = v(x2) > v(out) ? 1 : 0
-BRST1 rst1 0 V = v(x1) < v(out) + {voff} ? 1 : 0
-BRST2 rst2 0 V = v(x2) < v(out) + {voff} ? 1 : 0
-BOFF off 0 V = (v(q1) < 0.5 && v(q2) < 0.5) ? 1 : 0
-TSET1 set1 0 set1d 0 z0=50 td={ton}
-TSET2 set2 0 set2d 0 z0=50 td={ton}
-TRST1 rst1 0 rst1d 0 z0=50 td={toff}
-TRST2 rst2 0 rst2d 0 z0=50 td={toff}
-TOFF off 0 offd 0 z0=50 td={tarm}
+* Every decision is a smooth function of its inputs (tanh over vsmooth, and
+* products in place of logic), so that the switching falls between time
+* points as the solver places them and not at them. With hard thresholds the
+* reverse charge moved from 2.7 to 14.2% with the maximum step alone.
+.param ton=0.5n toff=1n voff=0 tarm=4n tblank=1.5n vsmooth=5m
+BSET1 set1 0 V = 0.5*(1 + tanh((v(x1) - v(out))/{vsmooth}))
+BSET2 set2 0 V = 0.5*(1 + tanh((v(x2) - v(out))/{vsmooth}))
+BRST1 rst1 0 V = 0.5*(1 + tanh((v(out) + {voff} - v(x1))/{vsmooth}))
+BRST2 rst2 0 V = 0.5*(1 + tanh((v(out) + {voff} - v(x2))/{vsmooth}))
+TSET1 set1 0 set1d 0 z0=50 td={ton} rel=100 abs=100
+TSET2 set2 0 set2d 0 z0=50 td={ton} rel=100 abs=100
+TRST1 rst1 0 rst1d 0 z0=50 td={toff} rel=100 abs=100
+TRST2 rst2 0 rst2d 0 z0=50 td={toff} rel=100 abs=100
+TOFF off 0 offd 0 z0=50 td={tarm} rel=100 abs=100
 BQC1 q1c 0 V = v(q1)
 BQC2 q2c 0 V = v(q2)
-TBL1 q1c 0 q1b 0 z0=50 td={tblank}
-TBL2 q2c 0 q2b 0 z0=50 td={tblank}
+TBL1 q1c 0 q1b 0 z0=50 td={tblank} rel=100 abs=100
+TBL2 q2c 0 q2b 0 z0=50 td={tblank} rel=100 abs=100
 RSET1 set1d 0 50
 RSET2 set2d 0 50
 RRST1 rst1d 0 50
@@ -67,12 +73,21 @@ RBL2 q2b 0 50
 .csparam hold_end={thold_end}
 .csparam before_start={thold-10*period}
 .csparam after_end={thold_end+10*period}
+VHOLD hold 0 pwl(0 0 {thold} 0 {thold+0.1n} 1 {thold_end} 1 {thold_end+0.1n} 0)
 
-* arm and switch states, each set and cleared in about 0.1 ns
-BA1 0 a1 I = 10m*((v(off) > 0.5 && v(offd) > 0.5) ? 1 - v(a1) : 0) - 10m*((v(q1) > 0.5) ? v(a1) : 0)
-BA2 0 a2 I = 10m*((v(off) > 0.5 && v(offd) > 0.5) ? 1 - v(a2) : 0) - 10m*((v(q2) > 0.5) ? v(a2) : 0)
-BQ1 0 q1 I = 10m*((v(set1d) > 0.5 && v(a1) > 0.5 && (time < {thold} || time > {thold_end})) ? 1 - v(q1) : 0) - 10m*(((v(rst1d) > 0.5 && v(q1b) > 0.5) || (time > {thold} && time < {thold_end})) ? v(q1) : 0)
-BQ2 0 q2 I = 10m*((v(set2d) > 0.5 && v(a2) > 0.5 && (time < {thold} || time > {thold_end})) ? 1 - v(q2) : 0) - 10m*(((v(rst2d) > 0.5 && v(q2b) > 0.5) || (time > {thold} && time < {thold_end})) ? v(q2) : 0)
+* Arm and switch states, each set and cleared in about 0.1 ns. level() is a
+* smooth logic threshold; each state also holds itself once past one half,
+* because a state that stopped short of 1 left the other side's arm creeping.
+.func level(v) {0.5*(1 + tanh((v - 0.5)/0.05))}
+BOFF off 0 V = (1 - level(v(q1)))*(1 - level(v(q2)))
+BA1 0 a1 I = 10m*((level(v(off))*level(v(offd)) + level(v(a1))*(1 - level(v(q1))))*(1 - v(a1)) - (level(v(q1)) + (1 - level(v(a1)))*(1 - level(v(off))*level(v(offd))))*v(a1))
+BA2 0 a2 I = 10m*((level(v(off))*level(v(offd)) + level(v(a2))*(1 - level(v(q2))))*(1 - v(a2)) - (level(v(q2)) + (1 - level(v(a2)))*(1 - level(v(off))*level(v(offd))))*v(a2))
+BS1 s1 0 V = v(set1d)*level(v(a1))*(1 - v(hold))
+BS2 s2 0 V = v(set2d)*level(v(a2))*(1 - v(hold))
+BR1 r1 0 V = 1 - (1 - v(rst1d)*level(v(q1b)))*(1 - v(hold))
+BR2 r2 0 V = 1 - (1 - v(rst2d)*level(v(q2b)))*(1 - v(hold))
+BQ1 0 q1 I = 10m*((v(s1) + level(v(q1))*(1 - v(r1)))*(1 - v(q1)) - (v(r1) + (1 - level(v(q1)))*(1 - v(s1)))*v(q1))
+BQ2 0 q2 I = 10m*((v(s2) + level(v(q2))*(1 - v(r2)))*(1 - v(q2)) - (v(r2) + (1 - level(v(q2)))*(1 - v(s2)))*v(q2))
 CA1 a1 0 1p
 CA2 a2 0 1p
 CQ1 q1 0 1p
@@ -81,17 +96,16 @@ RA1 a1 0 1g
 RA2 a2 0 1g
 RQ1 q1 0 1g
 RQ2 q2 0 1g
+.ic v(a1)=0 v(a2)=0 v(q1)=0 v(q2)=0
 
-* Gate drivers: switches of 20 Ohm to VRECT and VSS, so the gate charge is
-* drawn from the output as in the IP.
-BPU1 pu1 0 V = (v(run) > 0.5 && v(q1) < 0.5) ? 1 : 0
-BPD1 pd1 0 V = (v(run) > 0.5 && v(q1) > 0.5) ? 1 : 0
-BPU2 pu2 0 V = (v(run) > 0.5 && v(q2) < 0.5) ? 1 : 0
-BPD2 pd2 0 V = (v(run) > 0.5 && v(q2) > 0.5) ? 1 : 0
-SUP1 out g1 pu1 0 sw_on
-SDN1 g1 0 pd1 0 sw_on
-SUP2 out g2 pu2 0 sw_on
-SDN2 g2 0 pd2 0 sw_on
+* Gate drivers: 20 Ohm to VRECT and to VSS, so the gate charge is drawn from
+* the output as in the IP. The pull-up conducts below q = 0.3 and the
+* pull-down above 0.7, because an overlap of the two at each edge of a
+* smooth state cost several hundred microwatts.
+BPU1 out g1 I = v(run)*0.5*(1 + tanh((0.3 - v(q1))/0.03))*(v(out) - v(g1))/20
+BPD1 g1 0 I = v(run)*0.5*(1 + tanh((v(q1) - 0.7)/0.03))*v(g1)/20
+BPU2 out g2 I = v(run)*0.5*(1 + tanh((0.3 - v(q2))/0.03))*(v(out) - v(g2))/20
+BPD2 g2 0 I = v(run)*0.5*(1 + tanh((v(q2) - 0.7)/0.03))*v(g2)/20
 
 * Start-up gate mode, as in the IP: until trun each gate follows the
 * opposite coil terminal, so the PMOS pairs rectify by themselves.
@@ -100,26 +114,35 @@ VRUN run 0 pwl(0 0 {trun} 0 {trun+1n} 1)
 SST1 g1 rfn run 0 sw_start
 SST2 g2 rfp run 0 sw_start
 .model sw_start sw(vt=0.5 vh=0 ron=1e9 roff=1k)
-.model sw_on sw(vt=0.5 vh=0 ron=20 roff=1e9)
-
-* pump current split for the reverse-charge share
-BFWD fwd 0 V = max(i(vpin), 0)
-BREV rev 0 V = max(-i(vpin), 0)
-BPIN pin 0 V = v(rfp, rfn)*i(vcoil)
-BPOUT pout 0 V = v(out)*i(vload)
-* the gate drivers draw from the output between the two ammeters
-BPGATE pgate 0 V = v(out)*(i(vpin) - i(vload))
-BDEV dev 0 V = max(max(max(v(x1, rfn), v(x2, rfp)), max(v(out, x1), v(out, x2))), max(max(v(rfp), v(rfn)), max(v(x1, out), v(x2, out))))
-BOVER over 0 V = max(v(x1), v(x2)) - v(out)
-BRFMIN rfmin 0 V = min(v(rfp), v(rfn))
 
 .control
 set num_threads=1
-save v(out) v(fwd) v(rev) v(pin) v(pout) v(pgate) v(dev) v(over) v(rfmin)
+* Gear integration and a tight truncation-error factor. With the defaults and
+* ngspice in the HSPICE compatibility mode that signoff sets, runs with the
+* step at 0.05 ns stopped on a time step too small at the coil.
+option method=gear
+save v(out) v(rfp) v(rfn) v(x1) v(x2) i(vpin) i(vcoil) i(vload)
 if hold_start < tstop
   save v(q1) v(q2) v(x1) v(x2) v(rfp) v(rfn) v(g1) v(g2)
 end
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 $&step_max
+* Powers, the pump current split for the reverse-charge share and the device
+* voltages, from saved vectors. As behavioural nodes they stopped the solver
+* with the step at 0.05 ns.
+let fwd = i(vpin)*(i(vpin) gt 0)
+let rev = -i(vpin)*(i(vpin) lt 0)
+let pin = v(rfp, rfn)*i(vcoil)
+let pout = v(out)*i(vload)
+* the gate drivers draw from the output between the two ammeters
+let pgate = v(out)*(i(vpin) - i(vload))
+let dev1 = v(x1) - v(rfn)
+let dev2 = v(x2) - v(rfp)
+let dev3 = v(out) - v(x1)
+let dev4 = v(out) - v(x2)
+let dev5 = v(rfp)
+let dev6 = v(rfn)
+let dev7 = v(x1) - v(out)
+let dev8 = v(x2) - v(out)
 let vrect = 0
 let pce_pct = 0
 let qrev_pct = 100
@@ -127,14 +150,25 @@ let dev_vmax = 9
 let x_overshoot_v = 9
 let vrf_min = -9
 meas tran vr avg v(out) from=$&tstart to=$&tstop
-meas tran pi avg v(pin) from=$&tstart to=$&tstop
-meas tran po avg v(pout) from=$&tstart to=$&tstop
-meas tran pg avg v(pgate) from=$&tstart to=$&tstop
-meas tran qf integ v(fwd) from=$&tstart to=$&tstop
-meas tran qr integ v(rev) from=$&tstart to=$&tstop
-meas tran dv max v(dev) from=$&tstart to=$&tstop
-meas tran ov max v(over) from=$&tstart to=$&tstop
-meas tran rm min v(rfmin) from=$&tstart to=$&tstop
+meas tran pi avg pin from=$&tstart to=$&tstop
+meas tran po avg pout from=$&tstart to=$&tstop
+meas tran pg avg pgate from=$&tstart to=$&tstop
+meas tran qf integ fwd from=$&tstart to=$&tstop
+meas tran qr integ rev from=$&tstart to=$&tstop
+let dv = 0
+foreach k 1 2 3 4 5 6 7 8
+  let dvk = 9
+  meas tran dvk max dev$k from=$&tstart to=$&tstop
+  if dvk gt dv
+    let dv = dvk
+  end
+end
+meas tran ov1 max dev7 from=$&tstart to=$&tstop
+meas tran ov2 max dev8 from=$&tstart to=$&tstop
+let ov = max(ov1, ov2)
+meas tran rm1 min v(rfp) from=$&tstart to=$&tstop
+meas tran rm2 min v(rfn) from=$&tstart to=$&tstop
+let rm = min(rm1, rm2)
 let vrect = vr
 let pce_pct = 100*po/pi
 let qrev_pct = 100*qr/qf
@@ -154,7 +188,7 @@ if hold_start < tstop
   let q2_hold = -9
   let probe = hold_start - 1e-9
   meas tran vh find v(out) at=$&probe
-  meas tran fh find v(fwd) at=$&probe
+  meas tran fh find fwd at=$&probe
   meas tran qh1 find v(q1) at=$&probe
   meas tran qh2 find v(q2) at=$&probe
   let vrect_hold = vh
