@@ -1,38 +1,45 @@
-pulse-skip detector and shunt limiter on a slow VRECT ramp, a fast step, an EMF step and a start-up ramp
+pulse-skip detector and shunt limiter on a slow VRECT ramp, a fast step, an EMF step, a start-up ramp and a ramp before DONE
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/limiter.sp
 
 * slow ramp, 1.40 to 1.90 V and back
 VSUP sup 0 PWL(0 1.40 20u 1.90 40u 1.40)
 RSUP sup vrect 10
-XLIM vrect 0 skip limiter
+XLIM vrect 0 vrect skip limiter
 CSKIP skip 0 20f
 BHALF half 0 V=V(vrect)/2
 
 * step, 1.60 to 1.70 V in 5 ns at 5 us and back at 10 us
 VSTEP supstep 0 PWL(0 1.60 5u 1.60 5.005u 1.70 10u 1.70 10.005u 1.60)
 RSTEP supstep vstep 10
-XSTEP vstep 0 skipstep limiter
+XSTEP vstep 0 vstep skipstep limiter
 CSTEP skipstep 0 20f
 BHSTEP halfstep 0 V=V(vstep)/2
 
 * start-up ramp, 0 to 1.4 V in 20 us, with the reference still coming up
 VLOW suplow 0 PWL(0 0 20u 1.4 40u 1.4)
 RLOW suplow vlow 10
-XLOW vlow 0 skiplow limiter
+XLOW vlow 0 0 skiplow limiter
 CLOWS skiplow 0 20f
+
+* before DONE, the same slow ramp from 1.20 V
+VCAL supcal 0 PWL(0 1.20 20u 1.70 40u 1.20)
+RCAL supcal vcal 10
+XCAL vcal 0 0 skipcal limiter
+CCAL skipcal 0 20f
+BHCAL halfcal 0 V=V(vcal)/2
 
 * EMF step, 5 mA in 10 ns at 1 us for 2 us into the 500 pF store
 IEMF 0 vemf PWL(0 0 1u 0 1.01u 5m 3.01u 5m 3.02u 0)
 CEMF vemf 0 500p
-XEMF vemf 0 skipemf limiter
+XEMF vemf 0 vemf skipemf limiter
 CEMFS skipemf 0 20f
 * The store starts just under the skip level and droops only a few mV before the step.
 .ic v(vemf)=1.60
 
 .control
 set num_threads=1
-save v(vrect) v(skip) v(half) i(VSUP) v(vstep) v(skipstep) v(halfstep) v(vemf) v(vlow) v(skiplow)
+save v(vrect) v(skip) v(half) i(VSUP) v(vstep) v(skipstep) v(halfstep) v(vemf) v(vlow) v(skiplow) v(vcal) v(skipcal) v(halfcal)
 save @m.xlim.xsh.msky130_fd_pr__nfet_01v8[id] @m.xlim.xsh.msky130_fd_pr__nfet_01v8[ibd] @m.xlim.xsh.msky130_fd_pr__nfet_01v8[igidl]
 tran 1n 40u
 
@@ -45,6 +52,7 @@ let skip_release_ns = 9999
 let step_vmax = 9
 let skip_low_v = 9
 let shunt_leak_ua = 99
+let skip_cal_v = 9
 
 * The shunt is read as the whole block's current, about 1 uA of it quiescent
 let iblock = -i(VSUP)
@@ -55,6 +63,7 @@ meas tran iblk find iblock when v(vrect)=1.45 rise=1
 * shunt drain terminal: channel, drain junction and GIDL
 let ishunt = @m.xlim.xsh.msky130_fd_pr__nfet_01v8[id] - @m.xlim.xsh.msky130_fd_pr__nfet_01v8[ibd] + @m.xlim.xsh.msky130_fd_pr__nfet_01v8[igidl]
 meas tran ileak find ishunt when v(vrect)=1.45 rise=1
+meas tran vskipcal find v(vcal) when v(skipcal)=v(halfcal) rise=1
 meas tran tset when v(skipstep)=v(halfstep) rise=1
 meas tran tclr when v(skipstep)=v(halfstep) fall=1
 if length(von) eq 1
@@ -71,6 +80,9 @@ if onset lt 9
 end
 if length(iblk) eq 1
   let iq_ua = iblk*1e6
+end
+if length(vskipcal) eq 1
+  let skip_cal_v = vskipcal
 end
 if length(tset) eq 1
   let skip_delay_ns = (tset - 5e-6)*1e9
@@ -94,6 +106,6 @@ let rising = time lt 20e-6
 let lim_ma_1v8 = vecmax(iblock*(v(vrect) le 1.8)*rising)*1e3
 let vrect_max = vecmax(v(vrect))
 
-print skip_on_v skip_off_v skip_hyst_mv shunt_10ua_v shunt_gap_mv iq_ua lim_ma_1v8 vrect_max skip_delay_ns skip_release_ns step_vmax shunt_leak_ua skip_low_v
+print skip_on_v skip_off_v skip_hyst_mv shunt_10ua_v shunt_gap_mv iq_ua lim_ma_1v8 vrect_max skip_delay_ns skip_release_ns step_vmax shunt_leak_ua skip_low_v skip_cal_v
 .endc
 .end

@@ -6,7 +6,7 @@ XCORE RFP RFN VRECT VDDA VSS IB1 IB2 RSTN X1 X2 G1 G2 SN1 SN2
 * IB3 and IB4 are spares; unloaded, they draw nothing
 XBIAS VDDA VSS IB1 IB2 IB3 IB4 bias
 XPOR VDDA VSS RSTN por
-XLIM VDDA VSS SKIP limiter
+XLIM VDDA VSS DONE SKIP limiter
 XSL1 G1 SN1 VDDA VSS STROBE_EN LATE1 TOGGLE1 sense_latch
 XSL2 G2 SN2 VDDA VSS STROBE_EN LATE2 TOGGLE2 sense_latch
 XIO VDDA VSS CLK RSTN LATE1 TOGGLE1 LATE2 TOGGLE2

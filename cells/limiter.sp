@@ -1,6 +1,6 @@
 * Pulse-skip detector and shunt limiter that share one reference
 
-.subckt limiter VRECT VSS SKIP
+.subckt limiter VRECT VSS DONE SKIP
 
 * reference core
 * weak inversion at 0.1 uA a branch, lvt so that the core runs from 1.2 V at ss 0 C
@@ -32,6 +32,30 @@ XR2I R2H E VSS sky130_fd_pr__res_high_po_0p35 l=375
 XQ1 VSS VSS E sky130_fd_pr__pnp_05v5_W0p68L0p68
 * about 0.5 pF, holds REF against kicks from the comparator gates
 XCR REF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* calibration reference
+* Until DONE the skip level sits near 1.40 V instead of 1.67 V, because early trial
+* codes open a pump with current still forward and send X into the pump's body diode,
+* which at the full level puts more than 1.95 V across the idle charge switch. REF
+* cannot set that level: it needs about 0.1 V of headroom and sags just where the
+* level must be read. RCAL has its own 0.2 uA branch and six units of R2, about 1.16 V,
+* and sags only below about 1.26 V, where the tap T1 is lower still.
+XM6A RCAL PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM6B RCAL PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XR3A RCAL R3A VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR3B R3A R3B VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR3C R3B R3C VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR3D R3C R3D VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR3E R3D R3E VSS sky130_fd_pr__res_high_po_0p35 l=375
+XR3F R3E E3 VSS sky130_fd_pr__res_high_po_0p35 l=375
+XQ3 VSS VSS E3 sky130_fd_pr__pnp_05v5_W0p68L0p68
+* about 0.2 pF against the comparator's kickback
+XCR3 RCAL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Reference select. PMOS passes, because both levels sit within 0.3 V of VRECT.
+XDI1P DONEB DONE VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDI1N DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSEL1 RSEL DONEB REF VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSEL2 RSEL DONE RCAL VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * start-up
 * With the core off, REF is low and XSU holds ST high, so XSI pulls PG down. Once the core
@@ -69,7 +93,7 @@ XTS1 TS NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8
 XTS2 TS NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * 4 um2 for offset
 XSA DA T1 TS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XSB CO REF TS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSB CO RSEL TS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * 1 um2, small gate load on DA and CO for speed
 XLA DA DA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XLB CO DA VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
