@@ -155,6 +155,7 @@ def figures(waves, vdd, frequency=FREQUENCY):
         "x_overshoot_v": float(np.max(np.maximum(waves["v(xdut.x1)"], waves["v(xdut.x2)"])[time >= start]
                                       - vrect[time >= start])),
         "dev_vmax": device_vmax(waves, time >= start),
+        "dev_vmax_settled": device_vmax(waves, time >= start),
         "pin_uw": 1e6 * p_in,
         "pout_uw": 1e6 * p_out,
     }
@@ -169,6 +170,8 @@ def figures(waves, vdd, frequency=FREQUENCY):
         result["settle_cycles"] = NEVER
         return result
     result["release_us"] = 1e6 * release
+    # the device-voltage row covers the calibration as well as the settled cycles
+    result["dev_vmax"] = device_vmax(waves, time >= release)
     result["vrect_release"] = float(np.interp(release, time, vrect))
     done_high = logic_high(waves["v(done)"], vrect)
     done = time[1:][~done_high[:-1] & done_high[1:]]
