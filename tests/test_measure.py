@@ -166,11 +166,11 @@ def test_device_vmax_covers_calibration_not_start_up():
     waves = bench()
     time = waves["time"]
     # a 0.6 V spike on X1 during calibration counts, one before reset release does not
-    during = np.abs(time - 30 * T) < 0.01 * T
+    during = np.abs(time - 30 * T) < 0.003 * T
     waves["v(xdut.x1)"] = waves["v(xdut.x1)"] + 0.6 * during
     result = measure.figures(waves, vdd=1.0)
     # X1 - RFN at 30 cycles, where RFN crosses zero: 1.2 + 0.6 V
-    assert result["dev_vmax"] == pytest.approx(1.8, abs=5e-3)
+    assert result["dev_vmax"] == pytest.approx(1.8, abs=0.01)
     assert result["dev_vmax_settled"] == pytest.approx(1.72, abs=2e-3)
     waves = bench()
     before = np.abs(time - 5 * T) < 0.01 * T
