@@ -451,31 +451,54 @@ blanking's dependence on VDDA is a separate problem at fast_hot.
 Timing budget from the stage reference
 --------------------------------------
 
-We swept the set and reset delays of the ideal control in
-``benches/stage.sp`` (``signoff sim`` stage with ``--at ton=...`` and
-``--at toff=...``, 3 kOhm, 20 runs a corner). The table gives PCE, reverse
-charge and X's overshoot at turn-on with the reset 1 ns after X falls back.
+The ideal control of ``benches/stage.sp`` now switches smoothly: each
+decision is a tanh of X minus VRECT over 5 mV, the states are products of
+smooth thresholds that hold themselves once past one half, and the drivers'
+pull-up and pull-down conductances never overlap. Its figures come from
+saved vectors rather than behavioural nodes, and it integrates with Gear.
+With hard thresholds the reverse charge at tt read 2.7, 6.7 and 14.2% for
+three steps. Now a quartered step moves it by at most 0.22 points
+(``signoff sim`` stage at 1.0 V with ``--at tmax=0.2n`` and ``0.05n``):
+
+========== =================== ===================
+corner     0.2 ns step         0.05 ns step
+========== =================== ===================
+tt         83.3%, 2.42%        83.2%, 2.53%
+slow_cold  72.6%, 3.48%        72.5%, 3.70%
+fast_hot   87.0%, 1.86%        86.8%, 2.05%
+========== =================== ===================
+
+Two details were needed for that. A state that stopped short of 1 left
+the other side's arm creeping up through the product terms, and a driver
+whose two conductances overlapped at each smooth edge cost several hundred
+microwatts of gate power. With the trapezoidal rule, or with the
+behavioural nodes, ngspice stopped on a time step too small at 0.05 ns
+under ``signoff sim``, which runs it in its HSPICE compatibility mode. The
+delay lines also take ``rel=100 abs=100``, because their breakpoints on the
+fast ring stopped the fast_hot run at 0.05 ns.
+
+We then swept the set and reset delays (``signoff sim`` stage with
+``--at ton=...`` and ``--at toff=...``, 3 kOhm, default step). The table
+gives PCE, reverse charge and X's overshoot at turn-on with the reset 1 ns
+after X falls back.
 
 ========== ===================== ===================== =====================
 set delay  tt, 1.0 V             slow_cold, 1.0 V      fast_hot, 1.1 V
 ========== ===================== ===================== =====================
-0.5 ns     82.8%, 2.7%, 0.25 V   72.1%, 5.5%, 0.29 V   87.6%, 3.1%, 0.29 V
-1.0 ns     81.5%, 4.7%, 0.53 V   71.5%, 6.5%, 0.55 V   84.1%, 5.2%, 0.38 V
-1.5 ns     77.5%, 8.4%, 0.29 V   70.2%, 8.5%, 0.67 V   77.2%, 19.3%, 0.38 V
-2.0 ns     78.3%, 7.1%, 0.62 V   69.8%, 9.9%, 0.69 V   76.6%, 11.9%, 0.39 V
+0.5 ns     83.3%, 2.4%, 0.24 V   72.6%, 3.5%, 0.27 V   88.2%, 1.9%, 0.27 V
+1.0 ns     76.9%, 5.7%, 0.28 V   72.0%, 5.2%, 0.52 V   80.4%, 6.1%, 0.39 V
+1.5 ns     78.1%, 6.1%, 0.28 V   71.1%, 6.5%, 0.67 V   78.5%, 8.5%, 0.38 V
+2.0 ns     79.9%, 7.3%, 0.25 V   70.5%, 8.9%, 0.68 V   79.0%, 8.5%, 0.38 V
 ========== ===================== ===================== =====================
 
-With the set at 0.5 ns, a reset delay of 0.5, 1, 2 and 3 ns returns 5.5,
-2.7, 6.4 and 11.6% of the charge at tt and 10.1, 3.1, 6.2 and 14.0% at
-fast_hot and 1.1 V. So even an ideal control meets the reverse-charge and
-overshoot rows only with the set within about 0.5 ns of X crossing VRECT
-and the reset within about 1 ns of the current falling through zero, and
-slow_cold at 1.0 V is just over 5% at the best point. Our comparator sets
-1.8 ns after the crossing at tt (fixed-code core) and its trimmed reset
-branch trips 5 to 7 ns after its static level on a 10 mV/ns ramp
-(comparator bench). The figures also jump between neighbouring delays
-(fast_hot, 1.1 V: 19.3% at 1.5 ns, 11.9% at 2.0 ns), the mode dependence
-that the whole IP shows as well.
+With the set at 0.5 ns, a reset delay of 0.5, 1, 2 and 3 ns returns 3.3,
+2.4, 5.6 and 9.4% of the charge at tt and 5.9, 1.9, 5.5 and 9.2% at
+fast_hot and 1.1 V. So the ideal control meets the reverse-charge and
+overshoot rows with the set within about 0.5 ns of X crossing VRECT and the
+reset within about 1 ns of the current falling through zero, and misses
+both from a 1 ns set on. Unlike the hard-threshold table, the figures no
+longer jump between neighbouring delays, and slow_cold at 1.0 V is now
+inside 5% at the best point.
 
 Reverse charge at 1.1 V with its own search
 -------------------------------------------
