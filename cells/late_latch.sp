@@ -1,14 +1,19 @@
 * iroboost late latch: LATE = (X < VRECT) about 1 ns after the pump switch opens
 .subckt late_latch X VRECT G TV EN VDDA VSS LATE TOGGLE
 
+* PMOS that sit off across VDDA between strobes are lvt at L = 1 (3 nA/um
+* at fast_hot against 250 nA/um at L = 0.35), or L = 0.7 on the strobe path.
+
 * Strobe delay
 * Most of it is an RC on G itself (poly resistor, MIM capacitor), which
 * moves far less with corner and supply than a chain of gates.
-* 15 kOhm into 20 fF
+* 15 kOhm into 20 fF: about 0.3 ns to VDDA/2 after G
 XDR G GR VSS sky130_fd_pr__res_high_po w=0.35 l=16
 XDC GR VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XD1P GDB GR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XD1N GDB GR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.43 ad=0.43 ps=3.58 pd=3.58
+* XD2P and XA4P take their source from G and GD, which are low whenever
+* their outputs are, so that these fast devices do not leak while G is low.
 XD2P GD GDB G VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 as=0.43 ad=0.43 ps=3.58 pd=3.58
 XD2N GD GDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
@@ -42,7 +47,7 @@ XA3P3 CKB ENW VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 p
 XA3N1 CKB GD A3M VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.43 ad=0.43 ps=3.58 pd=3.58
 XA3N2 A3M TV A3L VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.43 ad=0.43 ps=3.58 pd=3.58
 XA3N3 A3L ENW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.43 ad=0.43 ps=3.58 pd=3.58
-* drives the tail and two reset devices
+* about 8 fF of tail and reset gates
 XA4P CK CKB GD VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.7 as=0.72 ad=0.72 ps=5.58 pd=5.58
 XA4N CK CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
@@ -50,20 +55,24 @@ XA4N CK CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps
 * NMOS inputs, because X and VRECT sit at or above VDDA. OX falls first when
 * X is above VRECT.
 XS0 T CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* input pair, sized for offset
+* input pair, 4 um2 a device; 16 um2 hardly moved the offset of two samples
 XS1 DX X T VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XS2 DV VRECT T VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XS3 OX OV DX VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XS4 OV OX DV VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XS5 OX OV VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XS6 OV OX VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* Precharge. DX and DV are released by GD, which rises just before CK and
-* stays high while G is, so that CK carries two small devices only. Long L
-* because they sit off across VDDA while G is high.
+* latch pairs at 1.5 um2
+XS3 OX OV DX VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS4 OV OX DV VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS5 OX OV VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS6 OV OX VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* Precharge. DX and DV are reset from TCK, the slower copy of CK, so that CK
+* carries two small devices only. They fight the tail, equally on both
+* sides, until TCK rises: a few hundred ps at tt, but about 4 ns at 0.85 V
+* and slow_cold, where this delays the decision. Reset from GD instead, DX
+* and DV crept up through XS3 and XS4 for tens of ns after the strobe, about
+* 0.1 uA that read as idle current.
 XS7 OX CK VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS8 OV CK VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XS9 DX GD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XS10 DV GD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS9 DX TCK VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS10 DV TCK VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Output buffers
 * Equal loads on OX and OV. A NAND latch hung on them directly loads the
@@ -74,6 +83,7 @@ XB2P OVB OV VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=
 XB2N OVB OV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * SR latch, LATE = NOR(OXB, LATEB), LATEB = NOR(OVB, LATE)
+* 1 um PMOS: LATE settles well inside the strobe at 0.85 V
 XR1P1 R1M OXB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XR1P2 LATE LATEB R1M VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XR1N1 LATE OXB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
