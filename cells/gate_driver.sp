@@ -10,7 +10,10 @@ XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd
 XENP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XEDB EDB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XEDD EDB EDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XEDD EDB EDB EDW VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Cut the reference branch once ENI is high. EDB then falls to VSS and XEDC
+* holds ED at VDDA, so the delay latches and the 1 uA stops.
+XEDW EDW ENI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XEDC EDS EDB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XEDS ED ENB EDS VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XEDR ED ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -49,7 +52,9 @@ XMSA ONO IB MSA VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 as=1.45 ad=1.45 ps=10
 XMSW MSA BIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ONB is only read while priming, minimum size
-XI1P ONB ONO VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XI1P ONB ONO I1M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* powered only while armed, to stop its crowbar as X falls slowly at the turn-off
+XI1G I1M BIASB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XI1N ONB ONO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Ready latch. It is set while the other pump conducts (GO low) or the block
@@ -81,8 +86,9 @@ XA3N1 ARMN READY A3M VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 
 XA3N2 A3M GO A3L VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XA3N3 A3L ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * BIAS = NOR(ARMN, SKIP), the armed sink's switch
-XB1P1 B1M ARMN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XB1P2 BIAS SKIP B1M VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* BIAS rises in time for a GO edge only 2 ns ahead of X
+XB1P1 B1M ARMN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XB1P2 BIAS SKIP B1M VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XB1N1 BIAS ARMN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XB1N2 BIAS SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XB2P BIASB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -109,9 +115,14 @@ XP2N2 PRIMED PB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.1
 * the set branch reaches the gate through NA and NG alone. The ONO pull-up
 * is minimum to keep the branch node light; it only matters while primed.
 XNAP1 NAM ONO VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* the turn-off edge: about 50 fF on NA through two 5 um devices
-XNAP2 NAM PRIMED VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 as=1.45 ad=0.73 ps=10.58 pd=5.3
-XNAP3 NA Q NAM VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 as=1.45 ad=0.73 ps=10.58 pd=5.3
+* holds NA high, and raises it on a disable; OFF has its own path below
+XNAP2 NAM PRIMED VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNAP3 NA Q NAM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Turn-off edge straight from OFF, one device into NA. OFFB trips low on
+* OFF's edge, and its rise does not matter.
+XOFP OFFB OFF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XOFN OFFB OFF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+XNAF NA OFFB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 as=1.45 ad=0.73 ps=10.58 pd=5.3
 * the turn-on edge
 XNAN1 NA ONO NAL VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XNAN2 NAL PRIMED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
@@ -125,9 +136,10 @@ XQN1 Q OFF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.5
 XQN2 Q ENIB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XQN3 Q NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* Pull-down gate NG = NOT(NA), sized for the turn-on edge
+* Pull-down gate NG = NOT(NA). The pull-up is sized for the turn-on edge, the
+* pull-down to drop XDON ahead of the main pull-up at the turn-off.
 XNGP NG NA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 as=2.9 ad=1.45 ps=20.6 pd=10.3
-XNGN NG NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XNGN NG NA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * Main pull-up gate PG = NAND(NA, PB, ENI). It rises once primed, ahead of
 * the edge, so the turn-on meets only the hold device.
@@ -144,8 +156,9 @@ XPGN3 PG2 ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 as=0.73 ad=0.73 p
 * 0.5 V in the whole IP).
 XHGP1 HG NA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 as=0.49 ad=0.49 ps=3.94 pd=3.94
 XHGP2 HG ENI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XHGN1 HG NA HG1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XHGN2 HG1 ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* 2 um so that HG falls with PG at the turn-off
+XHGN1 HG NA HG1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XHGN2 HG1 ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Output stage. 0.4 pF of power gates and wire: the pull-down takes G to
 * VDDA/2 in about 0.15 ns at 1.2 V, the pull-ups together bring it back in
@@ -160,8 +173,9 @@ XDOH G HG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=1.74 ad=1.16 
 * Start-up gate mode, as in the comparator. While ENI is low the gate follows
 * the opposite coil terminal RFX, and nothing here needs VDDA.
 * 1 kOhm against the 0.6 pF gate net
-XSWP G ENI RFX VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XSWN G SG RFX VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* two fingers each, to halve their drains on G
+XSWP G ENI RFX VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=16.58 pd=8.29
+XSWN G SG RFX VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=16.58 pd=8.29
 * SG follows RFY while ENI is low and is held at VSS once ENI is high
 XSGP SG ENI RFY VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XSGN SG ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
