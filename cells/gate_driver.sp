@@ -52,9 +52,7 @@ XMSA ONO IB MSA VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 as=1.45 ad=1.45 ps=10
 XMSW MSA BIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ONB is only read while priming, minimum size
-XI1P ONB ONO I1M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* powered only while armed, to stop its crowbar as X falls slowly at the turn-off
-XI1G I1M BIASB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XI1P ONB ONO VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XI1N ONB ONO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Ready latch. It is set while the other pump conducts (GO low) or the block
@@ -86,9 +84,8 @@ XA3N1 ARMN READY A3M VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 
 XA3N2 A3M GO A3L VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XA3N3 A3L ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * BIAS = NOR(ARMN, SKIP), the armed sink's switch
-* BIAS rises in time for a GO edge only 2 ns ahead of X
-XB1P1 B1M ARMN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XB1P2 BIAS SKIP B1M VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XB1P1 B1M ARMN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XB1P2 BIAS SKIP B1M VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XB1N1 BIAS ARMN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XB1N2 BIAS SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XB2P BIASB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
