@@ -91,29 +91,42 @@ XB1N2 BIAS SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.1
 XB2P BIASB BIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XB2N BIASB BIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* Prime latch. PRIMED is set once the armed branch reads X below its level,
-* so every set follows an upward crossing. A skip that ends with X already
-* above VRECT cannot set it. It is cleared when the bias drops (switch on,
-* skip, other pump on, OFF, disable).
-* PB = NOT(PRIMED OR (BIAS AND ONB))
+* Prime latch. PRIMED is set once the branch reads X below its level with
+* no skip and the switch off, and cleared by SKIP, by the switch's own turn-on
+* or by disable. So every set follows an upward crossing, and a skip that ends
+* with X already above VRECT cannot fire a set. The prime does not wait for
+* the arm: after a late turn-off of the other pump X rises within about 1 ns
+* of GO, before an armed branch could read it low (fixed-code core at tt).
+* PEN = NOR(SKIP, Q, ENIB)
+XPEP1 PE1 SKIP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 as=0.37 ad=0.37 ps=3.1 pd=3.1
+XPEP2 PE2 Q PE1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 as=0.37 ad=0.37 ps=3.1 pd=3.1
+XPEP3 PEN ENIB PE2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 as=0.37 ad=0.37 ps=3.1 pd=3.1
+XPEN1 PEN SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XPEN2 PEN Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XPEN3 PEN ENIB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XPEIP PENB PEN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XPEIN PENB PEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* PB = NOT(PRIMED OR (PEN AND ONB))
 XP1P1 P1M PRIMED VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XP1P2 PB BIAS P1M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XP1P2 PB PEN P1M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XP1P3 PB ONB P1M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XP1N1 PB PRIMED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XP1N2 PB BIAS P1L VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XP1N2 PB PEN P1L VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XP1N3 P1L ONB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* PRIMED = NOR(BIASB, PB)
-XP2P1 P2M BIASB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 as=0.73 ad=0.73 ps=5.58 pd=5.58
+* PRIMED = NOR(PENB, PB)
+XP2P1 P2M PENB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 as=0.73 ad=0.73 ps=5.58 pd=5.58
 XP2P2 PRIMED PB P2M VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 as=0.73 ad=0.73 ps=5.58 pd=5.58
-XP2N1 PRIMED BIASB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XP2N1 PRIMED PENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XP2N2 PRIMED PB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* Set and hold. NA = NOT((ONO AND PRIMED) OR Q) is the driver's input, so
+* Set and hold. NA = NOT((ONO AND PRIMED AND BIAS) OR Q) is the driver's input, so
 * the set branch reaches the gate through NA and NG alone. The ONO pull-up
 * is minimum to keep the branch node light; it only matters while primed.
 XNAP1 NAM ONO VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * holds NA high, and raises it on a disable; OFF has its own path below
 XNAP2 NAM PRIMED VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* BIAS holds the set until the arm, since the prime no longer waits for it
+XNAP4 NAM BIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNAP3 NA Q NAM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * Turn-off edge straight from OFF, one device into NA. OFFB trips low on
 * OFF's edge, and its rise does not matter.
@@ -122,7 +135,9 @@ XOFN OFFB OFF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 as=0.44 ad=0.44 p
 XNAF NA OFFB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 as=1.45 ad=0.73 ps=10.58 pd=5.3
 * the turn-on edge
 XNAN1 NA ONO NAL VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XNAN2 NAL PRIMED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* PRIMED and BIAS are static at the edge; 5 um keeps the stack off the set delay
+XNAN2 NAL PRIMED NAB VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XNAN4 NAB BIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XNAN3 NA Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Switch state. Q = NOR(OFF, ENIB, NA) holds NA low once set; reset wins.
