@@ -7,9 +7,10 @@ turn-off branch: trim levels, turn-off timing and blanking at all 16 codes
 * One cycle a code, times in ns from the cycle start. Q rises at tqr and X
 * goes from 0.4 V below VRECT to 50 mV above it within the blanking. From
 * tramp X falls at xfall (V/ns) through VRECT to xstop, then at once to 0.4 V
-* below. Pass 1 is the 10 mV/ns ramp, pass 2 the 1 mV/ns ramp for the static
-* levels, pass 3 three short cycles with X held above every level while Q is
-* high, a third of the cycle active, for the supply current.
+* below. Pass 1 is the 10 mV/ns ramp, pass 2 the 1 mV/ns ramp down to 100 mV
+* below VRECT for the static levels, pass 3 three short cycles with X held
+* above every level while Q is high, a third of the cycle active, for the
+* supply current.
 .param tcycle=300 tqr=20 tqf=103 tramp=40 xfall=0.01 xstop=-0.4
 .param tstart=100
 .csparam tstart={tstart*1e-9}
@@ -57,6 +58,8 @@ let offns = vector(16)*0 + 999
 let lag_ns = 999
 let step_ns = 999
 let early_ns = -999
+let early_ramp_ns = -999
+let ramp_codes = 0
 let late_ns = -999
 let blank_ns = 999
 let tv_ok = 0
@@ -72,8 +75,8 @@ foreach pass 2 1 3
   end
   if $pass eq 2
     alterparam xfall = 0.001
-    alterparam xstop = -0.06
-    alterparam tqf = 155
+    alterparam xstop = -0.1
+    alterparam tqf = 195
     reset
   end
   if $pass eq 3
@@ -140,12 +143,27 @@ foreach pass 2 1 3
     let k = k + 1
   end
 
+  * Codes whose level is above the plateau fire as the blanking ends, which
+  * is a legitimate early turn-off. Lag and step are taken only over the codes
+  * that trip on the ramp, and early_ramp_ns is the first of those.
   if $pass eq 1
     let tv_ok = tvgood
-    let lag_ns = vecmax(offns + level/(xfall*1e-6))
-    let step_ns = vecmax(abs(offns[1,15] - offns[0,14]))
+    let onramp = (offns gt -0.05/xfall*1e9)*(offns lt 900)
+    let haslevel = (level gt -200)
+    let lags = (offns + level/(xfall*1e-6))*onramp*haslevel - 999*(1 - onramp*haslevel)
+    let lag_ns = vecmax(lags)
+    let steps = abs(offns[1,15] - offns[0,14])*onramp[1,15]*onramp[0,14]
+    let step_ns = vecmax(steps)
+    let ramp_codes = mean(onramp)*16
     let early_ns = -offns[0] - 0.5
     let late_ns = offns[15] + 0.5
+    let k = 15
+    while k ge 0
+      if onramp[k] gt 0
+        let early_ramp_ns = -offns[k] - 0.5
+      end
+      let k = k - 1
+    end
   end
   if $pass eq 3
     let tb = tstart + 2*tcycle
@@ -170,6 +188,8 @@ end
 echo "lag_ns = $&lag_ns"
 echo "step_ns = $&step_ns"
 echo "early_ns = $&early_ns"
+echo "early_ramp_ns = $&early_ramp_ns"
+echo "ramp_codes = $&ramp_codes"
 echo "late_ns = $&late_ns"
 echo "blank_ns = $&blank_ns"
 echo "tv_ok = $&tv_ok"
