@@ -2,6 +2,8 @@ pump comparator turn-off on a ramped X at trim codes 0, 8 and 15, with the real 
 * Defaults for a run by hand; signoff sets the corner's own.
 .param vrect=1.2
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/gate_driver.sp
+.include ../cells/turn_off.sp
 .include ../cells/comparator.sp
 
 * X slopes in V/ns, read off the last 8 cycles of the rectifier's signoff
@@ -18,12 +20,14 @@ pump comparator turn-off on a ramped X at trim codes 0, 8 and 15, with the real 
 * at slow_cold and 40 mV/ns.
 .param tstart=2500 tcross=65 tfall=150 tcycle={tfall + 0.65/xfall + 40}
 .csparam tstart={tstart*1e-9}
+.csparam xfall_mv_ns={xfall*1e3}
 .csparam tcycle={tcycle*1e-9}
 .csparam tstop={(tstart + 3*tcycle)*1e-9}
 
 VVRECT vrect 0 {vrect}
 VVDDA vdda 0 {vrect}
-IIB 0 ib 1u
+IIBON 0 ibon 1u
+IIBOFF 0 iboff 1u
 VEN en 0 PWL(0 0 20n 0 21n {vrect})
 VSKIP skip 0 0
 VRF rf 0 0
@@ -44,7 +48,7 @@ VT1 t1 0 PWL(0 0 {tcode15} 0 {tcode15 + 1n} {vrect})
 VT2 t2 0 PWL(0 0 {tcode15} 0 {tcode15 + 1n} {vrect})
 VT3 t3 0 PWL(0 0 {tcode8} 0 {tcode8 + 1n} {vrect})
 
-XC x vrect vdda 0 ib en rf rf go g sn t0 t1 t2 t3 skip comparator
+XC x vrect vdda 0 ibon iboff en rf rf go g tv t0 t1 t2 t3 skip comparator
 
 * gate load: pump switch, the other half's charge switch and the wire
 * The charge switch sees X of the other half and its coil terminal, both
@@ -53,15 +57,16 @@ VMID mid 0 {0.6*vrect}
 XPUMP vrect g x vrect sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 as=12.0 ad=12.0 ps=104 pd=104
 XCHARGE mid g mid mid sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64 as=48.0 ad=48.0 ps=416 pd=416
 CWIRE g 0 50f
-* sense latch input
-CSN sn 0 3f
+* late latch input
+CTV tv 0 3f
 
 BHALF half 0 V=V(vdda)/2
 
 .control
 set num_threads=1
-save v(x) v(vrect) v(g) v(half) v(xc.ofb) v(xc.qd)
+save v(x) v(vrect) v(g) v(half)
 set edges_worst = 2
+set lag_worst = 0
 
 * Pass 1 at the whole-IP slope, pass 2 at 1 mV/ns for the static levels
 foreach pass 1 2
@@ -70,6 +75,9 @@ foreach pass 1 2
     reset
   end
   tran 50p $&tstop 0 50p
+  if $pass eq 1
+    let slope_fast = $&xfall_mv_ns
+  end
 
   let vr = v(vrect)[0]
   let gh = v(g) gt v(half)
@@ -84,11 +92,10 @@ foreach pass 1 2
     let tmid = tc + 100e-9
     let tend = tc + tcycle
 
-    let trip_mv = 999
     let off_delay_ns = 999
-    let trip_delay_ns = 999
     let set_delay_ns = 999
-    let blank_ns = 999
+    let level_mv = 999
+    let lag_ns = 999
     let edges = 99
 
     * gate crossings of VDDA/2 in this cycle, exactly two when it works
@@ -103,43 +110,41 @@ foreach pass 1 2
     meas tran txf when v(x)=v(vrect) fall=1 td=$&tmid
     let fell = vecmax((v(g) lt v(half))*(time gt tc)*(time lt tmid))
     let rose = vecmax((v(g) gt v(half))*(time gt tmid)*(time lt tend))
-    let tripped = vecmax((v(xc.ofb) gt v(half))*(time gt tmid)*(time lt tend))
-    let blanked = vecmax((v(xc.qd) gt v(half))*(time gt tc)*(time lt tend))
     if fell gt 0
       meas tran tset when v(g)=v(half) fall=1 td=$&tc
       let set_delay_ns = (tset - txr)*1e9
     end
-    if blanked gt 0
-      meas tran tqd when v(xc.qd)=v(half) rise=1 td=$&tc
-      let blank_ns = (tqd - txr)*1e9
-    end
-    if tripped gt 0
-      meas tran ttrip when v(xc.ofb)=v(half) rise=1 td=$&tmid
-      meas tran xtrip find v(x) at=$&ttrip
-      let trip_mv = (xtrip - vr)*1e3
-    end
     if rose gt 0
       meas tran toff when v(g)=v(half) rise=1 td=$&tmid
+      meas tran xoff find v(x) at=$&toff
       let off_delay_ns = (toff - txf)*1e9
-      if tripped gt 0
-        let trip_delay_ns = (toff - ttrip)*1e9
-      end
+      let level_mv = (xoff - vr)*1e3
     end
 
+    * The lag is the fast ramp's turn-off less the time that X takes from VRECT
+    * down to the level at which the slow ramp turns the switch off.
     if $pass eq 1
-      echo "trip_mv_c$code = $&trip_mv"
+      let off_fast_c$code = off_delay_ns
       echo "off_delay_ns_c$code = $&off_delay_ns"
-      echo "trip_delay_ns_c$code = $&trip_delay_ns"
       if $code eq 0
         echo "set_delay_ns = $&set_delay_ns"
-        echo "blank_ns = $&blank_ns"
       end
     else
-      echo "trip_static_mv_c$code = $&trip_mv"
+      let lag_ns = 999
+      if level_mv lt 999
+        let lag_ns = tran1.off_fast_c$code + level_mv/tran1.slope_fast
+      end
+      echo "level_mv_c$code = $&level_mv"
+      echo "lag_ns_c$code = $&lag_ns"
+      let worst_lag = $lag_worst
+      if lag_ns gt worst_lag
+        set lag_worst = $&lag_ns
+      end
     end
     let k = k + 1
   end
 end
 echo "gate_edges = $edges_worst"
+echo "lag_ns = $lag_worst"
 .endc
 .end

@@ -9,10 +9,12 @@ XCIB IB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * Reference diode. A set bit takes its segment out, so code 0 (widest) gives
 * the highest level. L = 4 keeps the mismatch down, and its area holds VB.
-* The 46 um at code 0 brings its Vsg down to that of the wide input. The MSB
-* segment and its sink sit below binary, because the step from code 7 to 8
-* was twice the average at fast_hot.
-XMR0 VB VB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=22 l=4 as=6.38 ad=6.38 ps=44.58 pd=44.58
+* The 56 um at code 0 brings its Vsg below that of the wide input, so that
+* code 0 opens 2.6 to 2.8 ns early at tt and fast_hot with the driver
+* (comparator bench); with 46 um it opened only 1.4 to 1.6 ns early. The
+* MSB segment and its sink sit below binary, because the step from code 7
+* to 8 was twice the average at fast_hot.
+XMR0 VB VB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=34 l=4 as=9.86 ad=9.86 ps=68.58 pd=68.58
 XMR1 VB VB RS0 VRECT sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 as=0.46 ad=0.46 ps=3.78 pd=3.78
 XMR2 VB VB RS1 VRECT sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 as=0.93 ad=0.93 ps=6.98 pd=6.98
 XMR3 VB VB RS2 VRECT sky130_fd_pr__pfet_01v8_lvt w=6.4 l=4 as=1.86 ad=1.86 ps=13.38 pd=13.38
