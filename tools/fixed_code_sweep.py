@@ -1,4 +1,5 @@
-# Generates doc/fixed_code_sweep.png from runs of benches/fixed_code.sp at codes 0 to 15 (tt, 1.0 V, 3 kOhm)
+# Generates doc/fixed_code_sweep.png from signoff sim runs of benches/fixed_code.sp at codes 0 to 15,
+# at tt (1.0 V), slow_cold (1.0 V) and fast_hot (1.1 V), 3 kOhm
 import argparse
 import csv
 import re
@@ -23,12 +24,27 @@ SEARCH = 20e-9
 STROBE_WAIT = 5e-9
 
 
-def run_code(code):
-    result = subprocess.run(["make", "-s", "code", f"CODE={code}"], cwd=ROOT,
-                            capture_output=True, text=True)
+CORNERS = (("tt", 1.0), ("slow_cold", 1.0), ("fast_hot", 1.1))
+OUT = ROOT / "build" / "sweep"
+
+
+def run_folder(corner, code):
+    folders = sorted((OUT / corner / f"code{code}" / "spec" / "fixed_code").glob("*"))
+    if len(folders) != 1:
+        raise RuntimeError(f"{corner} code {code}: expected one run folder, found {len(folders)}")
+    return folders[0]
+
+
+def run_code(job):
+    corner, vdd, code = job
+    out = OUT / corner / f"code{code}"
+    # signoff sim exits non-zero only when a row misses, and this bench has none
+    result = subprocess.run(["signoff", "sim", "signoff/iroboost.toml", "fixed_code",
+                             "--corner", corner, "--at", f"vdd={vdd}", "--at", f"code={code}",
+                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
-        raise RuntimeError(f"code {code}: make code failed\n{result.stderr}")
-    return code
+        raise RuntimeError(f"{corner} code {code}: signoff sim failed\n{result.stdout}{result.stderr}")
+    return job
 
 
 def read_figures(log):
@@ -90,99 +106,155 @@ def turn_offs(waves, side):
     return events
 
 
-def summarise(code):
-    folder = ROOT / "build" / f"code{code}"
-    figures = read_figures(folder / "fixed_code.log")
+def turn_ons(waves, side):
+    """Delay from X rising through VRECT to the gate falling through VDDA/2, one a turn-on."""
+    time = waves["time"]
+    vrect = waves["v(out)"]
+    gate = waves[f"v(g{side})"]
+    x = waves[f"v(x{side})"]
+    start = (CYCLES - WINDOW_CYCLES) * PERIOD
+    delays = []
+    for t_on in crossing(time, vrect / 2 - gate, start, CYCLES * PERIOD):
+        rises = crossing(time, x - vrect, t_on - SEARCH, t_on + SEARCH)
+        before = rises[rises <= t_on]
+        # a gate that fell before X reached VRECT counts as a negative delay
+        nearest = before[-1] if len(before) else (rises[0] if len(rises) else np.nan)
+        delays.append((t_on - nearest) * 1e9)
+    return delays
+
+
+def summarise(corner, code):
+    folder = run_folder(corner, code)
+    figures = read_figures(folder / "run.log")
     waves = read_waves(folder / "fixed_code.txt")
     events = turn_offs(waves, 1) + turn_offs(waves, 2)
+    sets = [delay for delay in turn_ons(waves, 1) + turn_ons(waves, 2) if np.isfinite(delay)]
     timed = [event["toff_ns"] for event in events if np.isfinite(event["toff_ns"])]
-    row = {"code": code}
+    row = {"corner": corner, "code": code}
     row["toff_ns"] = float(np.mean(timed)) if timed else float("nan")
     row["toff_min_ns"] = float(np.min(timed)) if timed else float("nan")
     row["toff_max_ns"] = float(np.max(timed)) if timed else float("nan")
     row["late"] = float(np.mean([event["late"] for event in events])) if events else float("nan")
     row["x_mv"] = float(np.mean([event["x_mv"] for event in events])) if events else float("nan")
+    row["set_ns"] = float(np.mean(sets)) if sets else float("nan")
+    row["set_max_ns"] = float(np.max(sets)) if sets else float("nan")
     row["turn_offs"] = len(events)
     row["untimed"] = len(events) - len(timed)
     row.update(figures)
     return row
 
 
-def plot(rows, path):
+def flip_check(rows):
+    """The code where LATE first reads 1 on most strobes, the code of least reverse charge,
+    and whether the two are within one code."""
+    flip = next((row["code"] for row in rows if row["late"] >= 0.5), None)
+    best = min(rows, key=lambda row: row["qrev_pct"])["code"]
+    return flip, best, flip is not None and abs(flip - best) <= 1
+
+
+def plot(table, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    codes = [row["code"] for row in rows]
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 5.2), sharex=True,
-                                          gridspec_kw={"height_ratios": [3, 2]})
-    upper.plot(codes, [row["pce_pct"] for row in rows], "o-", color="tab:blue", label="PCE")
-    upper.plot(codes, [row["qrev_pct"] for row in rows], "s-", color="tab:red",
-               label="reverse charge")
-    upper.set_ylabel("%")
-    upper.grid(alpha=0.3)
-    share = upper.twinx()
-    share.step(codes, [row["late"] for row in rows], where="mid", color="tab:green",
-               label="LATE (share of strobes)")
-    share.set_ylim(-0.05, 1.05)
-    share.set_ylabel("LATE")
-    lines = upper.get_legend_handles_labels()
-    more = share.get_legend_handles_labels()
-    upper.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="center left")
-    upper.set_title("core at a held code, tt, 1.0 V, 3 kOhm", fontsize=10)
+    figure, axes = plt.subplots(2, len(table), figsize=(4.0 * len(table), 5.2), sharex=True,
+                                squeeze=False, gridspec_kw={"height_ratios": [3, 2]})
+    for column, (corner, vdd, rows) in enumerate(table):
+        upper, lower = axes[0][column], axes[1][column]
+        codes = [row["code"] for row in rows]
+        upper.plot(codes, [row["pce_pct"] for row in rows], "o-", color="tab:blue", label="PCE")
+        upper.plot(codes, [row["qrev_pct"] for row in rows], "s-", color="tab:red",
+                   label="reverse charge")
+        upper.set_ylabel("%")
+        upper.grid(alpha=0.3)
+        share = upper.twinx()
+        share.step(codes, [row["late"] for row in rows], where="mid", color="tab:green",
+                   label="LATE (share of strobes)")
+        share.set_ylim(-0.05, 1.05)
+        if column == len(table) - 1:
+            share.set_ylabel("LATE")
+        if column == 0:
+            lines = upper.get_legend_handles_labels()
+            more = share.get_legend_handles_labels()
+            upper.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="center left")
+        upper.set_title(f"{corner}, {vdd} V, 3 kOhm", fontsize=10)
 
-    mean = np.array([row["toff_ns"] for row in rows])
-    low = np.array([row["toff_min_ns"] for row in rows])
-    high = np.array([row["toff_max_ns"] for row in rows])
-    lower.errorbar(codes, mean, yerr=[mean - low, high - mean], fmt="o-", color="black",
-                   capsize=2)
-    lower.axhline(0, color="gray", linewidth=0.8)
-    lower.set_ylabel("turn-off from\ncurrent zero (ns)")
-    lower.set_xlabel("trim code")
-    lower.set_xticks(codes)
-    lower.grid(alpha=0.3)
+        mean = np.array([row["toff_ns"] for row in rows])
+        low = np.array([row["toff_min_ns"] for row in rows])
+        high = np.array([row["toff_max_ns"] for row in rows])
+        lower.errorbar(codes, mean, yerr=[mean - low, high - mean], fmt="o-", color="black",
+                       capsize=2, label="turn-off from current zero")
+        lower.plot(codes, [row["set_ns"] for row in rows], "^-", color="tab:purple",
+                   label="X crossing to gate")
+        lower.axhline(0, color="gray", linewidth=0.8)
+        lower.set_ylabel("ns")
+        lower.set_xlabel("trim code")
+        lower.set_xticks(codes[::3])
+        lower.grid(alpha=0.3)
+        if column == 0:
+            lower.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=80, metadata={
+    figure.savefig(path, dpi=70, metadata={
         "Description": "generated by tools/fixed_code_sweep.py"})
     plt.close(figure)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Held-code sweep of the core at tt")
+    parser = argparse.ArgumentParser(description="Held-code sweep of the core at three corners")
     parser.add_argument("--codes", default="0-15", help="first-last")
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--corners", default=",".join(name for name, _ in CORNERS))
+    parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--reuse", action="store_true",
-                        help="measure the runs already in build/codeN")
+                        help="measure the runs already in build/sweep")
     parser.add_argument("--png", default="doc/fixed_code_sweep.png")
     arguments = parser.parse_args()
     first, last = (int(part) for part in arguments.codes.split("-"))
     codes = list(range(first, last + 1))
+    chosen = arguments.corners.split(",")
+    corners = [(name, vdd) for name, vdd in CORNERS if name in chosen]
+    if len(corners) != len(chosen):
+        parser.error(f"corners are {', '.join(name for name, _ in CORNERS)}")
 
     if not arguments.reuse:
+        jobs = [(name, vdd, code) for name, vdd in corners for code in codes]
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            for code in pool.map(run_code, codes):
-                print(f"code {code} done", file=sys.stderr)
+            for name, _, code in pool.map(run_code, jobs):
+                print(f"{name} code {code} done", file=sys.stderr)
 
-    rows = [summarise(code) for code in codes]
-    table = ROOT / "build" / "fixed_code_sweep.csv"
-    with open(table, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+    table = []
+    failed = False
+    for name, vdd in corners:
+        rows = [summarise(name, code) for code in codes]
+        table.append((name, vdd, rows))
+        print(f"\n{name}, {vdd} V, 3 kOhm\n")
+        print("| code | turn-off from zero (ns) | range (ns) | LATE | X - VRECT before (mV) "
+              "| X crossing to gate (ns) | qrev (%) | PCE (%) | VRECT (V) |")
+        print("|---|---|---|---|---|---|---|---|---|")
+        for row in rows:
+            print(f"| {row['code']} | {row['toff_ns']:+.2f} | {row['toff_min_ns']:+.2f} to "
+                  f"{row['toff_max_ns']:+.2f} | {row['late']:.2f} | {row['x_mv']:+.1f} "
+                  f"| {row['set_ns']:.2f} (max {row['set_max_ns']:.2f}) "
+                  f"| {row['qrev_pct']:.2f} | {row['pce_pct']:.2f} | {row['vrect']:.3f} |")
+        untimed = sum(row["untimed"] for row in rows)
+        if untimed:
+            print(f"{untimed} turn-offs had no current zero within {SEARCH * 1e9:.0f} ns")
+        if len(codes) == 16:
+            flip, best, near = flip_check(rows)
+            print(f"LATE flips at code {flip}, least reverse charge at code {best}: "
+                  f"{'within one code' if near else 'NOT within one code'}")
+            failed |= not near
+
+    OUT.mkdir(parents=True, exist_ok=True)
+    with open(OUT / "fixed_code_sweep.csv", "w", newline="") as handle:
+        fields = list(table[0][2][0])
+        writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
-        writer.writerows(rows)
+        for _, _, rows in table:
+            writer.writerows(rows)
 
-    print("| code | turn-off from zero (ns) | range (ns) | LATE | X - VRECT before (mV) "
-          "| qrev (%) | PCE (%) | VRECT (V) |")
-    print("|---|---|---|---|---|---|---|---|")
-    for row in rows:
-        print(f"| {row['code']} | {row['toff_ns']:+.2f} | {row['toff_min_ns']:+.2f} to "
-              f"{row['toff_max_ns']:+.2f} | {row['late']:.2f} | {row['x_mv']:+.1f} "
-              f"| {row['qrev_pct']:.2f} | {row['pce_pct']:.2f} | {row['vrect']:.3f} |")
-    untimed = sum(row["untimed"] for row in rows)
-    if untimed:
-        print(f"{untimed} turn-offs had no current zero within {SEARCH * 1e9:.0f} ns")
-
-    plot(rows, ROOT / arguments.png)
+    plot(table, ROOT / arguments.png)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
