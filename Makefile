@@ -37,9 +37,11 @@ code:
 	cd $(CODEDIR) && ngspice -b fixed_code.sp > fixed_code.log 2>&1
 	@grep -E '^(vrect|pce_pct|qrev_pct|x_overshoot_v|vrf_min|iq_ua) =' $(CODEDIR)/fixed_code.log
 
-# Codes 0 to 15 through make code, two runs at a time. The table goes to
-# build/fixed_code_sweep.csv and the plot to doc/fixed_code_sweep.png, which
-# needs matplotlib from the project venv.
+# Codes 0 to 15 at tt (1.0 V), slow_cold (1.0 V) and fast_hot (1.1 V), through
+# signoff sim on the fixed-code core, eight runs at a time. The tables, with
+# the code where LATE flips and the code of least reverse charge, go to the
+# terminal, the figures to build/sweep/fixed_code_sweep.csv and the plot to
+# doc/fixed_code_sweep.png, which needs matplotlib from the project venv.
 SWEEP_PYTHON := $(firstword $(wildcard build/venv/bin/python) $(PYTHON))
 sweep:
 	$(SWEEP_PYTHON) tools/fixed_code_sweep.py

@@ -4,7 +4,7 @@ pump comparator turn-off on a ramped X at trim codes 0, 8 and 15, with the real 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gate_driver.sp
 .include ../cells/turn_off.sp
-.include ../cells/comparator.sp
+.include ../cells/pump_comparator.sp
 
 * X slopes in V/ns, read off the last 8 cycles of the rectifier's signoff
 * runs, both halves. At the turn-off X minus VRECT falls at 9.4 to 11.0 mV/ns
@@ -48,7 +48,7 @@ VT1 t1 0 PWL(0 0 {tcode15} 0 {tcode15 + 1n} {vrect})
 VT2 t2 0 PWL(0 0 {tcode15} 0 {tcode15 + 1n} {vrect})
 VT3 t3 0 PWL(0 0 {tcode8} 0 {tcode8 + 1n} {vrect})
 
-XC x vrect vdda 0 ibon iboff en rf rf go g tv t0 t1 t2 t3 skip comparator
+XC x vrect vdda 0 ibon iboff en rf rf go g tv t0 t1 t2 t3 skip pump_comparator
 
 * gate load: pump switch, the other half's charge switch and the wire
 * The charge switch sees X of the other half and its coil terminal, both

@@ -3,10 +3,8 @@ iroboost core at a fixed trim code
 .param vdd=1.0 rload=3k
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/power_stage.sp
-.include ../cells/gate_driver.sp
-.include ../cells/turn_off.sp
 .include ../cells/comparator.sp
-.include ../cells/late_latch.sp
+.include ../cells/sense_latch.sp
 .include ../cells/core.sp
 
 .param freq=13.56meg period={1/freq} cycles=100
@@ -24,7 +22,7 @@ VCOIL coil3 rfp 0
 RCB1 coil1 0 1g
 RCB2 coil2 0 1g
 
-XCORE rfp rfn vrect vdda 0 ib1 ib2 ib3 ib4 en x1 x2 g1 g2 tv1 tv2
+XCORE rfp rfn vrect vdda 0 ib1 ib2 en x1 x2 g1 g2 sn1 sn2
 + t10 t11 t12 t13 t20 t21 t22 t23 skip core
 VSKIP skip 0 0
 CW_RFP rfp 0 1p
@@ -35,14 +33,12 @@ CW_G1 g1 0 50f
 CW_G2 g2 0 50f
 
 * sense latches as in the IP, strobed whenever the comparators run
-XSL1 x1 vrect g1 tv1 en vdda 0 late1 toggle1 late_latch
-XSL2 x2 vrect g2 tv2 en vdda 0 late2 toggle2 late_latch
+XSL1 g1 sn1 vdda 0 en late1 toggle1 sense_latch
+XSL2 g2 sn2 vdda 0 en late2 toggle2 sense_latch
 
 * bias currents from VDDA, as the bias block's PMOS outputs give them
 IB1 vdda ib1 1u
 IB2 vdda ib2 1u
-IB3 vdda ib3 1u
-IB4 vdda ib4 1u
 
 * enable and code bits at VDDA, each through 1 kOhm with 1 ns edges
 VENU enu 0 pwl(0 0 {trun} 0 {trun+1n} 1)

@@ -3,13 +3,11 @@ iroboost rectifier from zero stored energy
 .param vdd=1.0 rload=3k
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/power_stage.sp
-.include ../cells/gate_driver.sp
-.include ../cells/turn_off.sp
 .include ../cells/comparator.sp
 .include ../cells/bias.sp
 .include ../cells/por.sp
 .include ../cells/limiter.sp
-.include ../cells/late_latch.sp
+.include ../cells/sense_latch.sp
 .include ../cells/cal_io.sp
 .include ../cells/core.sp
 .include ../cells/iroboost.sp

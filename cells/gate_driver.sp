@@ -34,8 +34,11 @@ XEI3N ENIB ENI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12
 * to X couples its whole gate capacitance from X into the bias.
 XMR VB VB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCB VB VRECT sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* 150 kOhm: the armed trip sits about 40 mV below VRECT at tt
-XRS VB VBS VSS sky130_fd_pr__res_high_po w=0.35 l=130
+* 100 kOhm: the armed trip sits near VRECT. With 150 kOhm it sat 40 mV
+* below on the bench and 70 mV below in the whole IP at tt, and a slow
+* approach of X that never crossed VRECT set the pump and held it backwards
+* through the blanking (fixed-code core, tt, code 8).
+XRS VB VBS VSS sky130_fd_pr__res_high_po w=0.35 l=87
 XMRS VBS IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * holds VBS while the input gate charges at the crossing: 45 fF against 0.8 pF
 XCBS VBS VRECT sky130_fd_pr__cap_mim_m3_1 w=20 l=20

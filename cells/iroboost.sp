@@ -1,13 +1,17 @@
 * iroboost top level
 .subckt iroboost RFP RFN VRECT VDDA VSS CLK DONE
 
-XCORE RFP RFN VRECT VDDA VSS IB1 IB2 IB3 IB4 RSTN X1 X2 G1 G2 TV1 TV2
+XCORE RFP RFN VRECT VDDA VSS IB1 IB2 RSTN X1 X2 G1 G2 SN1 SN2
 + T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 SKIP core
+* IB3 and IB4 are spares; unloaded, they draw nothing
 XBIAS VDDA VSS IB1 IB2 IB3 IB4 bias
 XPOR VDDA VSS RSTN por
-XLIM VDDA VSS DONE SKIP limiter
-XSL1 X1 VRECT G1 TV1 STROBE_EN VDDA VSS LATE1 TOGGLE1 late_latch
-XSL2 X2 VRECT G2 TV2 STROBE_EN VDDA VSS LATE2 TOGGLE2 late_latch
+* DONE is held at VDDA, so the skip level stays at 1.67 V: the 1.4 V level
+* during calibration waits for the pump comparator of the next build, and
+* this comparator was not run with it.
+XLIM VDDA VSS VDDA SKIP limiter
+XSL1 G1 SN1 VDDA VSS STROBE_EN LATE1 TOGGLE1 sense_latch
+XSL2 G2 SN2 VDDA VSS STROBE_EN LATE2 TOGGLE2 sense_latch
 XIO VDDA VSS CLK RSTN LATE1 TOGGLE1 LATE2 TOGGLE2
 + T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 DONE STROBE_EN cal_io
 

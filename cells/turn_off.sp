@@ -9,11 +9,10 @@ XCIB IB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * Reference diode. A set bit takes its segment out, so code 0 (widest) gives
 * the highest level. L = 4 keeps the mismatch down, and its area holds VB.
-* The 56 um at code 0 brings its Vsg below that of the wide input, so that
-* code 0 opens 2.6 to 2.8 ns early at tt and fast_hot with the driver
-* (comparator bench); with 46 um it opened only 1.4 to 1.6 ns early. The
-* MSB segment and its sink sit below binary, because the step from code 7
-* to 8 was twice the average at fast_hot.
+* The 56 um at code 0, with the reference current below, puts code 0 at
+* 62 to 73 mV and code 15 at -14 to -21 mV (comparator bench at the three
+* corners). The MSB segment and its sink sit below binary, because the step
+* from code 7 to 8 was twice the average at fast_hot.
 XMR0 VB VB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=34 l=4 as=9.86 ad=9.86 ps=68.58 pd=68.58
 XMR1 VB VB RS0 VRECT sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 as=0.46 ad=0.46 ps=3.78 pd=3.78
 XMR2 VB VB RS1 VRECT sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 as=0.93 ad=0.93 ps=6.98 pd=6.98
@@ -31,9 +30,9 @@ XCB VB VRECT sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XRC VB VBC VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XCBC VBC VB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* Reference current, 0.8 uA at code 0. A set bit adds its sink, which
+* Reference current, 0.45 uA at code 0. A set bit adds its sink, which
 * lowers the level too. The long bit sinks only set the step size.
-XMI0 VBC IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=4 as=0.61 ad=0.61 ps=5.18 pd=5.18
+XMI0 VBC IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 as=0.35 ad=0.35 ps=3.28 pd=3.28
 XMI1 VBC T0 IS0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMI2 VBC T1 IS1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMI3 VBC T2 IS2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -44,24 +43,25 @@ XMU2 IS2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=18 as=0.49 ad=0.49 ps=3
 XMU3 IS3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.1 l=18 as=0.9 ad=0.9 ps=6.78 pd=6.78
 
 * Input and cascode. The cascode keeps the input drain capacitance off OFO.
-* W = 90 puts the input near weak inversion at 30 uA (gm/I about 14 per volt
+* W = 90 puts the input near weak inversion at 20 uA (gm/I about 14 per volt
 * against 11 at 20/0.5). L stays at 0.5 because the lvt threshold drops by
 * 130 mV from 0.5 to 0.35, which the L = 4 reference would not track.
 XMIN XD VB X VRECT sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 as=26.1 ad=26.1 ps=180.58 pd=180.58
 XMC OFO VBC XD VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * 1.5 uA standby sink, on whenever Q is high, so that OFO is already on the
-* right side when the 30 uA sink comes in at the end of the blanking
+* right side when the 20 uA sink comes in at the end of the blanking
 XMSQ OFO Q SQ VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMSB SQ IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* 30 uA sink, on only after the blanking. During the blanking its current is
+* 20 uA sink, on only after the blanking. During the blanking its current is
 * steered to VDDA, so that SK is not at ground when ACT rises. Dumping OFO
 * into an empty SK pulled it to 0.2 V and fired OFF 12 mV above the level.
 XMSW OFO ACT SK VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMSD VDDA BLK SK VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* 36/0.5 against the 2/2 diode gives 30 uA
-XMSK SK IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 as=10.44 ad=10.44 ps=72.58 pd=72.58
+* 24/0.5 against the 2/2 diode gives 20 uA; 30 uA cost 9 uA more of the
+* 60 uA VDDA budget for 0.12 ns less lag at tt (turn_off bench)
+XMSK SK IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * OFO clamp and first stage. The diode takes the input current above the
 * sink, so OFO swings only over an NMOS Vgs. XF1N, twice the diode, pulls OFP
@@ -96,14 +96,14 @@ XCT CT VSS sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
 XDP DN CT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XDN DN IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDR DN QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* Second, narrower detector, about 1.5 ns later, ends the blanking. The 30 uA
+* Second, narrower detector, about 1.5 ns later, ends the blanking. The 20 uA
 * sink comes on at DN, so that OFO has settled from its step before OFF is
 * let through.
 XDP2 DN2 CT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XDN2 DN2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDR2 DN2 QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* ACT = AND(Q, DN) turns the 30 uA sink on, ACB2 = NAND(Q, DN2) lets OFF through,
+* ACT = AND(Q, DN) turns the 20 uA sink on, ACB2 = NAND(Q, DN2) lets OFF through,
 * BLK = AND(Q, NOT DN)
 XA1P1 ACB Q VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XA1P2 ACB DN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.24 ad=0.24 ps=2.26 pd=2.26
