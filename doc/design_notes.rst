@@ -797,3 +797,109 @@ and 55.3%, below pce_min, so the outcome still turns on details of this
 size (mode_robustness). Neither was kept. The strobe rule should come back
 with the faster turn-off that the control rows need, with the latch
 cleared from a node off the set path.
+
+Skip level during calibration
+-----------------------------
+
+Until DONE rises the skip level should sit near 1.4 V, so that early trial
+codes cannot put more than 1.95 V on the idle charge switch. A lower tap on
+the divider cannot give that level from REF, because REF (1.37 V) needs
+about 0.1 V of headroom and sags just where the level must be read. With
+T1 at 0.99 of VRECT the skip comparator saw T1 above a sagging REF from
+VRECT = 1.2 V on and skipped every pulse (limiter bench, first try). The
+limiter therefore has a second reference branch, RCAL, on six units of R2
+and its own PNP (about 1.16 V), which sags only below about 1.26 V where T1
+is lower still. A PMOS pair selects RCAL while DONE is low. The limiter
+bench reads the level with DONE low at 1.384 V at tt, 1.410 V at
+slow_cold and 1.357 V at fast_hot (``signoff sim limiter``), with the
+other limiter rows unchanged. The top level still holds DONE at VDDA,
+because the comparator now in the IP was not run with the lower level.
+
+The next pump comparator
+------------------------
+
+``cells/pump_comparator.sp`` puts together three blocks, each on its own
+bench:
+
+* ``gate_driver`` holds the set branch, its arm, a prime latch, the switch
+  state, the driver, the enable delay and the start-up gate mode. The set
+  branch idles at 1.5 uA and comes up to about 20 uA once the other gate
+  has risen. The prime latch is set once the branch reads X below VRECT with
+  no skip, and only then can a set fire, so a skip that ends with X above
+  VRECT fires nothing. The branch output goes through NA and NG to the gate.
+* ``turn_off`` is the trimmed branch: a 90 um lvt common-gate input with no
+  resistor in its source, a cascode, 20 uA only after the blanking, a
+  1.5 uA standby sink while the switch is on, and a trim that removes
+  segments of the reference diode and adds small sinks to its current. The
+  blanking is a 1 uA ramp on a small capacitor read against a PMOS
+  threshold below VDDA.
+* ``late_latch`` is a StrongARM comparator of X against VRECT, strobed
+  through an RC about 1 ns after G rises, only when TV (set by the trimmed
+  branch's OFF) and EN are high, followed by an SR latch and the toggle
+  flip-flop.
+
+Its block rows are in ``signoff/iroboost.toml`` and in the table of the
+README. Two problems of the first cut were found only in the whole IP. The
+prime waited for the arm, so after a late turn-off of the other pump X rose
+within about 1 ns of GO, before the armed branch could read it low, and the
+pump was never set in that half-cycle (fixed-code core at tt, hand run).
+The prime now follows X below VRECT at any time, and the arm gates the set
+in NA. And with the set trip 40 mV below VRECT on the bench (70 mV in the
+whole IP), a slow approach of X that never crossed VRECT set the pump and
+held it backwards for the whole blanking (fixed-code core at tt, code 8:
+12.9% reverse charge). The trip now sits near VRECT, which costs
+0.58 ns of turn-on delay at tt against 0.47 ns.
+
+The next comparator in the whole IP
+-----------------------------------
+
+The whole IP was run with ``pump_comparator`` and the late latches in place
+of the present comparator and sense latch. The figures come from plain
+ngspice runs of the decks that ``signoff sim rectifier`` writes, with the
+cells of the working tree, at 3 kOhm:
+
+=================================== =============== =============== =================
+attempt                             tt, 1.0 V       slow_cold, 1.0  fast_hot, 1.0 V
+=================================== =============== =============== =================
+first cut (signoff sim)             1.44 V, 65.5%,  1.31 V, 59.2%,  1.05 V, 36.2%,
+                                    5.8%, 60.6 uA   9.4%            6.2%
+20 uA branch, code levels raised    1.45 V, 67.4%,  1.33 V, 61.5%,  1.03 V, 37.7%,
+                                    5.7%, 59.5 uA   7.8%            5.1%
+blanking 40% longer                 1.51 V, 68.9%,  1.33 V, 61.0%,  1.11 V, 42.3%,
+                                    5.4%, 65.0 uA   8.6%            6.1%
+turn-off on a falling crossing,     1.50 V, 68.8%,  1.32 V, 60.8%,  1.28 V, 54.2%,
+with a timed fallback               5.8%, 65.3 uA   9.6%            7.1%
+=================================== =============== =============== =================
+
+Each cell gives VRECT, PCE, reverse charge and, at tt, the VDDA current.
+At tt the turn-on is fixed: X overshoots VRECT by 0.11 to 0.12 V at
+turn-on in the last two attempts, against 0.30 V with the present
+comparator. But fast_hot collapses. At fast_hot the pump current after a
+set rises on the ring, falls into a valley 6 to 7 ns later and then rises
+again with the main pulse. The blanking ends in that valley, where X is
+below every code's level, so the trimmed branch opens the switch and the
+rest of the pulse crosses the body diode (fixed-code core at fast_hot and
+1.0 V gives 0.90 to 1.35 V for codes 4 to 15). A longer blanking misses
+15 ns at slow_cold and 0.85 V, and turning off only on a falling crossing
+of the level helped at 1.0 V but not at 1.1 V (1.17 V, 38.4%), and
+lengthened the blanking and the lag on the block bench. The VDDA current
+at tt is also over the 60 uA limit. These three attempts leave pce_min at
+fast_hot and iq_max at tt below their limits, both of which the present
+comparator meets, so the IP keeps the present comparator for now. The
+turn-off branch is kept in its level-triggered form, which meets its own
+rows at every corner.
+
+Reproducibility under signoff
+-----------------------------
+
+``signoff sim`` runs ngspice with its own start-up file, which sets
+``ngbehavior=hsa``, and a plain ``ngspice -b`` run of the same deck does not
+read it. The same stage deck with the step at 0.05 ns stopped on a time
+step too small under that mode and ran to the end without it. The mode
+changes how ngspice reads parameters and behavioural expressions, so it is
+a likely cause of the different calibrated codes that the same rectifier
+deck gave under ``signoff sim`` (7 and 7) and in plain ngspice (3 and 3).
+A plain run of a signoff deck should set ``SPICE_USERINIT_DIR`` to the
+run's ``spice`` folder, as the runs in the table above do. Running one
+rectifier deck both ways was not repeated with the
+present comparator in this build.
