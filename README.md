@@ -148,10 +148,10 @@ and 74.7% (both on the previous tree, whose IP circuits are this tree's
 but for the limiter's calibration reference). `signoff run
 signoff/iroboost.toml` on this tree took 24.5 minutes on 8 cores, alone on
 the machine, 21.3 of them in its spec check, which now includes the
-turn-off, late latch and gate driver benches. `.ci/run` adds the installs
-and the pytest tests to that, which took about a minute on earlier trees,
-so CI should stay under 30 minutes; `.ci/run` itself was not timed on
-this tree before this text was written.
+turn-off, late latch and gate driver benches. `.ci/run` in a fresh clone of
+882c94a, whose circuits and benches are this tree's, with an empty HOME,
+installs included, took 20.8 minutes on 8 cores, alone on the machine, and
+ended SIGNOFF OPEN with 14 pytest tests passed.
 A stage bench run takes
 about 7 seconds and a fixed-code core run about 90 seconds.
 
