@@ -40,8 +40,9 @@ start-up.
 
 All figures are schematic transistor-level figures with the calibration logic
 co-simulated in ngspice through d_cosim; no layout is drawn yet. They come
-from one `signoff run signoff/iroboost.toml` on this tree, with the present
-comparator and sense latch in the IP.
+from `signoff run signoff/iroboost.toml` on 398465a, with the present
+comparator and sense latch in the IP; CI's run on 882c94a, whose circuits
+and benches are the same, gave the same values.
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -65,7 +66,8 @@ comparator and sense latch in the IP.
 
 The pump comparator of the next build (`cells/pump_comparator.sp`: the
 gate driver, the trimmed turn-off branch and the late latch) is judged on
-its own benches, at each corner's VRECT (1.2, 1.0 and 1.8 V):
+its own benches in the same run, at each corner's VRECT (1.2, 1.0 and
+1.8 V):
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
