@@ -17,13 +17,20 @@ all: vvp
 vvp:
 	$(MAKE) -C rtl vvp
 
+# ngspice in the HSPICE compatibility mode that signoff sim runs it in. The
+# kit's multi-finger devices differ by a few percent between the modes, and
+# the calibrated codes with them (design notes, reproducibility under signoff).
+SPICE_MODE = printf 'set ngbehavior=hsa\n' > $(1)/.spiceinit
+SPICE_RUN = SPICE_USERINIT_DIR=$(CURDIR)/$(1) ngspice -b
+
 # One run of the whole rectifier at tt, 1.0 V and 3 kOhm. It fails only when
 # the run itself fails; the rows are judged by make test.
 TYP := build/typ
 typ: vvp
 	rm -rf $(TYP) && mkdir -p $(TYP)
+	$(call SPICE_MODE,$(TYP))
 	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#\$$ROOT#$(CURDIR)#' benches/rectifier.sp > $(TYP)/rectifier.sp
-	cd $(TYP) && ngspice -b rectifier.sp > rectifier.log 2>&1
+	cd $(TYP) && $(call SPICE_RUN,$(TYP)) rectifier.sp > rectifier.log 2>&1
 	$(PYTHON) benches/measure.py $(TYP) > $(TYP)/figures.txt
 	@grep -E '^(vrect|pce_pct|vcr_pct) =' $(TYP)/figures.txt
 
@@ -34,7 +41,8 @@ code:
 	rm -rf $(CODEDIR) && mkdir -p $(CODEDIR)
 	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' benches/fixed_code.sp > $(CODEDIR)/fixed_code.sp
 	sed -i '/^\.control/i .param code=$(CODE)' $(CODEDIR)/fixed_code.sp
-	cd $(CODEDIR) && ngspice -b fixed_code.sp > fixed_code.log 2>&1
+	$(call SPICE_MODE,$(CODEDIR))
+	cd $(CODEDIR) && $(call SPICE_RUN,$(CODEDIR)) fixed_code.sp > fixed_code.log 2>&1
 	@grep -E '^(vrect|pce_pct|qrev_pct|x_overshoot_v|vrf_min|iq_ua) =' $(CODEDIR)/fixed_code.log
 
 # Codes 0 to 15 at tt (1.0 V), slow_cold (1.0 V) and fast_hot (1.1 V), through

@@ -59,7 +59,10 @@ set wr_vecnames
 save v(out) v(rfp) v(rfn) v(xdut.x1) v(xdut.x2) v(done) v(xdut.rstn) i(vcoil) i(vpin) i(vddam) i(vload) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)
 echo "vdd = $&emf_amplitude" > rectifier.params
 echo "rload = $&load_ohm" >> rectifier.params
-tran 0.5n $&tstop 0 0.5n
+* 0.25 ns: under signoff sim's mode the tt run ends at codes 10 and 10 with
+* 66.5% PCE at 0.25, 0.2 and 0.1 ns, and at codes 7 and 7 with 74.7% at
+* 0.5 ns; the run takes about as long at 0.25 as at 0.5 ns
+tran 0.25n $&tstop 0 0.25n
 wrdata rectifier.txt v(out) v(rfp) v(rfn) v(xdut.x1) v(xdut.x2) v(done) v(xdut.rstn) i(vcoil) i(vpin) i(vddam) i(vload) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)
 .endc
 .end
