@@ -889,17 +889,195 @@ comparator meets, so the IP keeps the present comparator for now. The
 turn-off branch is kept in its level-triggered form, which meets its own
 rows at every corner.
 
+What the current does in the fast_hot valley
+--------------------------------------------
+
+The fixed-code core with ``pump_comparator`` and the late latches in place
+of the present comparator (``signoff sim`` on a copy of
+``benches/fixed_code.sp`` wired for them, with the committed cells, at
+fast_hot, 1.0 V and codes 4, 8, 12 and 15) gave 0.90, 1.01, 1.12 and
+1.35 V. We plotted the last cycle of the code 15
+run. Each set comes about 0.45 ns after X crosses VRECT, with X already
+0.2 to 0.24 V above it, so the pump first passes a spike of about 3.5 mA.
+The spike dies out within about 6 ns, and the pump current falls to about
+zero before the main pulse builds up. Pump 1's current stayed just above
+zero there and it carried the pulse (50 pC). Pump 2's blanking ended in the
+valley, its trimmed branch opened the switch, X2 then rose more than
+0.3 V above VRECT, and the device (channel and body together) passed only
+about 0.1 mA for the rest of the half-cycle, 32 pC in all. At code 8 a
+set also fired on a ring peak that only just crossed VRECT, and the pump
+then carried up to 0.75 mA backwards until its turn-off about 9 ns
+later. A diode would stop at
+the valley's zero and conduct again when the main pulse lifts X above
+VRECT. The ideal control of ``benches/stage.sp`` does the same: it re-arms
+both pumps once both gates have been off for 4 ns, so a pump that stops in
+the valley is set again on the main pulse. ``gate_driver`` cannot set twice
+in one half-cycle, because its READY latch needs the other pump to conduct
+after each set. A second set of the same pump after a turn-off in the
+valley, gated as the stage's arm is, is therefore the next thing to try.
+It was not tried in this build, whose record of attempts on the whole IP
+is the table above.
+
+The held-code sweep at three corners
+------------------------------------
+
+``make sweep`` ran codes 0 to 15 on the core with the present comparator
+and sense latch, at tt and slow_cold at 1.0 V and at fast_hot at 1.1 V,
+3 kOhm (``signoff sim fixed_code``, six runs at a time). The table gives,
+for each corner, the code at which LATE first reads 1 on at least half of
+the strobes, the code of least reverse charge, and the turn-off time from
+the current zero (mean over the last 10 cycles) at those codes:
+
+=========== ========= ================== ============================== ==============
+corner      LATE flip least reverse      turn-off from the zero         X crossing to
+                      charge             (flip code, best code)         gate
+=========== ========= ================== ============================== ==============
+tt          10        7 (9.6%, 73.2%)    +4.97 ns, +2.72 ns             1.85 to 2.34 ns
+slow_cold   0         2 (7.9%, 61.9%)    +3.94 ns, -2.14 ns             2.6 to 4.4 ns
+fast_hot    0         1 (17.4%, 58.0%)   +5.39 ns, +5.09 ns             1.68 to 1.88 ns
+=========== ========= ================== ============================== ==============
+
+So LATE flips within one code of the least reverse charge only at
+fast_hot, and there only because LATE already reads 1 on about half of
+the strobes at code 0. At tt codes 0 to 7 all open the switch 2.7 to
+2.8 ns after the zero, because the blanking outlasts the pulse, and the
+sense latch still reads 0 at code 9, 4.5 ns after it. At slow_cold and
+fast_hot LATE reads 1 on a share of the strobes from code 0 on and the
+turn-off times spread by several nanoseconds from cycle to cycle. The
+check fails at tt and slow_cold, as the review of the control build
+predicted for a LATE read from the 1 uA sense branch (finding 29). The
+plot is ``doc/fixed_code_sweep.png``. The held codes enter the start-up
+mode until 3 us and hold the code from the start, so the fixed-code core at
+tt and code 10 settles at 1.33 V and 64.4%, below the calibrated IP at the
+same codes (next section).
+
+The whole IP against the stage reference
+----------------------------------------
+
+At tt, 1.0 V and 3 kOhm the whole IP gives 66.5% with codes 10 and 10
+(``signoff sim`` rectifier with the deck's 0.25 ns step; 74.7% with codes 7
+and 7 at the former 0.5 ns, section "Reproducibility under signoff"), and
+the stage under ideal timing 83.3% (``signoff sim`` stage). We gave the
+stage's ideal control the present comparator's timing from the held-code
+sweep (``signoff sim stage --corner tt --at vdd=1.0`` with ``--at ton=...``
+and ``--at toff=...``) and compared it with the fixed-code core:
+
+=============================================== ======= ========= ======== ===========
+case                                            PCE     reverse   VRECT    gate or
+                                                        charge             VDDA power
+=============================================== ======= ========= ======== ===========
+stage, set 0.5 ns, reset 1 ns                   83.3%   2.4%      1.520 V  46.6 uW
+stage, set 1.86 ns, reset 1 ns                  79.8%   7.1%      1.548 V  44.6 uW
+stage, set 0.5 ns, reset 2.7 ns                 76.4%   8.4%      1.488 V  80.8 uW
+stage, set 1.86 ns, reset 2.7 ns (code 7)       75.5%   9.4%      1.485 V  58.3 uW
+fixed-code core, code 7                         73.2%   9.6%      1.491 V  76.4 uW
+stage, set 2.10 ns, reset 4.97 ns (code 10)     54.4%   15.7%     1.102 V  31.1 uW
+fixed-code core, code 10                        64.4%   17.2%     1.325 V  51.1 uW
+whole IP, calibrated to codes 10 and 10         66.5%   15.4%     1.361 V  58.5 uW
+=============================================== ======= ========= ======== ===========
+
+The set and reset delays are the held-code sweep's means at tt: X
+crossing VRECT to the gate, and the turn-off from the current zero. The
+fixed-code core's VDDA power is its VDDA current times VRECT. The terms, in
+points of PCE at tt:
+
+* Timing at the best code. With code 7's timing the stage loses 7.8
+  points: 3.5 for the late set alone and 6.9 for the late reset alone.
+  With the set late, the ring's reverse pulse at each turn-on is most of
+  the reverse charge (section "Where the reverse charge at tt comes
+  from"). With the reset late, the ideal drivers' power rises from 46.6
+  to 80.8 uW, so the gates switch more often in a cycle; which edges
+  these are was not read.
+* The control's own current. At code 7 the fixed-code core draws 51.3 uA
+  from VDDA, 76.4 uW, against the 58.3 uW that the stage's ideal drivers
+  spend with the same timing. The 18.1 uW more, over its 1012 uW input,
+  is 1.8 points, which takes 75.5% to 73.7%, 0.5 points from the
+  fixed-code core's 73.2%.
+* The search ends three codes late. The fixed-code core at code 10, where
+  the switch opens 5.0 ns after the zero, gives 64.4%, 8.8 points under
+  code 7. The sense latch reads 0 up to code 9 (section "The held-code
+  sweep at three corners"). The stage with code 10's delays gives only
+  54.4%, 10 points under the fixed-code core at that code. Its ideal
+  control re-arms both pumps 4 ns after both gates are off, which the
+  present comparator does not do, and a reset 5 ns late leaves such a
+  re-armed pump a reverse ring to set on. We did not read its gates to
+  confirm this, so the chain goes through the fixed-code core here.
+* The start. The calibrated IP at codes 10 and 10 settles 36 mV higher
+  than the fixed-code core at code 10, 2.1 points better. The two benches
+  start differently (the fixed-code core enters the start-up mode until
+  3 us and holds its code from the start), and the IP's operating mode
+  depends on how it is started (pending mode_robustness). This term was
+  not split further.
+
+So the gap of 16.8 points is 7.8 points of the present comparator's
+timing at its best code, 1.8 points of its current above ideal gate drive,
+0.5 points of residual, and 8.8 points for the search ending three codes
+late, less 2.1 points that the calibrated start gains. The next comparator
+aims at the first term and its late latch at the fourth.
+
 Reproducibility under signoff
 -----------------------------
 
 ``signoff sim`` runs ngspice with its own start-up file, which sets
 ``ngbehavior=hsa``, and a plain ``ngspice -b`` run of the same deck does not
-read it. The same stage deck with the step at 0.05 ns stopped on a time
-step too small under that mode and ran to the end without it. The mode
-changes how ngspice reads parameters and behavioural expressions, so it is
-a likely cause of the different calibrated codes that the same rectifier
-deck gave under ``signoff sim`` (7 and 7) and in plain ngspice (3 and 3).
-A plain run of a signoff deck should set ``SPICE_USERINIT_DIR`` to the
-run's ``spice`` folder, as the runs in the table above do. Running one
-rectifier deck both ways was not repeated with the
-present comparator in this build.
+read it. We ran the nominal tt deck (1.0 V, 3 kOhm) both ways on this tree,
+then repeated it with the maximum step changed in a copy of the deck that
+``signoff sim rectifier`` writes. The signoff-mode copies were run with
+``SPICE_USERINIT_DIR`` set to the run's ``spice`` folder, the plain ones with
+an empty start-up folder and an empty HOME:
+
+========== ============================== ==============================
+max. step  signoff's mode (hsa)           plain ngspice
+========== ============================== ==============================
+0.5 ns     7, 7: 1.564 V, 74.7%, 5.17%    7, 7: 1.572 V, 74.9%, 6.43%
+0.25 ns    10, 10: 1.361 V, 66.5%, 15.4%  7, 7: 1.572 V, 75.0%, 6.46%
+0.2 ns     10, 10: 1.361 V, 66.5%, 15.4%
+0.1 ns     10, 10: 1.361 V, 66.5%, 15.4%  7, 7: 1.572 V, 74.9%, 6.46%
+========== ============================== ==============================
+
+The 0.5 ns signoff-mode row is ``signoff sim rectifier --corner tt --at
+vdd=1.0``, and the plain one is also what ``make typ`` gave then. ``make
+typ`` and ``make code`` now write a start-up file that sets signoff's mode,
+and ``make typ`` on 06bb672 gives the sign-off run's 1.361 V, 66.5% and
+codes 10 and 10. The two modes
+agree on the codes at 0.5 ns and not below it. Each column converges by
+0.25 ns, but on a different outcome. The modes differ in
+how the kit's models take a device with several fingers. An operating point
+of single devices (the kit's tt library, ngspice 45) gives the
+same current in both modes for a device without ``nf``, but 6.05 against
+6.42 uA for ``pfet_01v8`` W = 24, L = 0.15 with ``nf=4`` at VGS = -0.6 V
+and VDS = -1.0 V. The on-resistance of the pump and charge devices (``nf``
+16 and 64) differs by about 2%. Every power device and driver output here
+has fingers, so the two modes do not simulate quite the same circuit.
+
+The search turns such small differences into different codes. Its first
+trial is code 8. In the held-code sweep at tt, code 8 opens the switch
+4.0 ns after the current zero, where the sense latch reads 0 on every
+strobe, and code 10 opens it 5.0 ns after, where it reads 1. During
+the calibration, with VRECT still rising, the same trial read LATE in the
+0.5 ns run and cleared bit 3 (then 4, 6, 7), and read no LATE in the finer
+runs (then 12, 10, 11, 10). The other corners at the corner's own
+amplitude and at 1.0 V, in signoff's mode with 0.5, 0.25 and 0.1 ns:
+
+================== ===================== ===================== =====================
+point              0.5 ns                0.25 ns               0.1 ns
+================== ===================== ===================== =====================
+fast_hot, 1.0 V    7, 9: 1.597 V, 71.9%  7, 7: 1.536 V, 61.7%  7, 7: 1.592 V, 68.9%
+fast_hot, 1.1 V    7, 7: 57.1%, 12.6%    7, 7: 64.2%, 7.2%     10, 7: 62.8%, 12.2%
+slow_cold, 1.0 V   3, 3: 1.333 V, 65.4%  3, 7: 1.334 V, 65.5%  3, 3: 1.333 V, 65.4%
+slow_cold, 0.9 V   4, 4: 0.932 V, 1.6%   4, 4: 0.932 V, 1.8%   4, 4: 0.931 V, 1.9%
+================== ===================== ===================== =====================
+
+Each cell gives the two codes, then the figures of the rows read at that
+point: VRECT and PCE at 1.0 V, and at the corner's own amplitude PCE and
+reverse charge at fast_hot, VRECT and reverse charge at slow_cold.
+slow_cold barely moves. fast_hot does not converge: at 1.0 V the same
+codes give 61.7% at 0.25 ns and 68.9% at 0.1 ns, so the operating mode
+itself, and not only the code, depends on numerical detail there
+(mode_robustness). No row changes its status over these runs: vrect_min and
+pce_min hold (lowest 61.7%), and qrev_max misses at tt and fast_hot. The rectifier deck now uses 0.25 ns, where tt has
+converged in signoff's mode, at about the same run time. The figures of
+the README are from that step. The step does not make fast_hot converge.
+The late latch, which decides on X against VRECT 1 ns after the gate
+rises, is the fix for the search, and the mode dependence at fast_hot
+stays open (step_convergence, mode_robustness).

@@ -2,7 +2,7 @@
 
 iroboost is a 13.56 MHz single-stage voltage-boosting active rectifier for
 SKY130, the AC-DC front end of an inductively powered neural implant. From a
-1 V coil amplitude it delivers about 1.56 V DC into 3 kOhm at typical. It has
+1 V coil amplitude it delivers about 1.36 V DC into 3 kOhm at typical. It has
 no supply of its own: the comparators, bias, power-on reset, limiter and
 calibration logic all run from the rectified output, and the comparators are
 trimmed by a short calibration after every power-up.
@@ -40,29 +40,42 @@ start-up.
 
 All figures are schematic transistor-level figures with the calibration logic
 co-simulated in ngspice through d_cosim; no layout is drawn yet. They come
-from `signoff run signoff/iroboost.toml` on 398465a, with the present
-comparator and sense latch in the IP; CI's run on 882c94a, whose circuits
-and benches are the same, gave the same values.
+from `signoff run signoff/iroboost.toml` on 06bb672, with the present
+comparator and sense latch in the IP and the rectifier deck at a 0.25 ns
+maximum step. At the former 0.5 ns the tt run ended at codes 7 and 7 with
+1.56 V and 74.7%; from 0.25 ns down it ends at codes 10 and 10 with
+1.36 V and 66.5%, and fast_hot does not settle with the step at all
+(`doc/design_notes.rst`, reproducibility under signoff).
 
 | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.56 | 1.33 | 1.60 | met on the schematic |
-| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.7 | 65.4 | 71.9 | met on the schematic |
+| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.36 | 1.33 | 1.54 | met on the schematic |
+| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 66.5 | 65.5 | 61.7 | met on the schematic |
 | power stage under ideal gate timing, 1.0 V, 3 kOhm (%) | at least 70 at slow_cold | 83.3 | 72.6 | 87.0 | met |
-| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.56 | met |
-| PCE at 1.1 V, 6 kOhm, fast_hot (%) | 55, stretch | | | 47.8 | not met |
-| reverse charge at the corner's own amplitude (%) | at most 5 | 5.2 | 1.6 | 12.6 | not met |
-| reverse charge, five mismatch samples at tt (%) | at most 5 | 8.5 to 16.1 | | | not met |
-| VRECT of the five mismatch samples at tt (V) | at least 1.2 | 0.87 to 1.48 | | | not met |
-| cycles from reset release to DONE | at most 150 | 45 | never | 47 | not met at slow_cold |
-| cycles from reset release to VRECT settled | at most 150 | 40 | 1 | 105 | met |
-| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 53.0 | | | met |
-| X above VRECT at turn-on (V) | at most 0.3 | 0.30 | 0.25 | 0.60 | not met at tt and fast_hot |
-| largest voltage on a power device from reset release (V) | at most 1.95 | 2.11 | 1.18 | 2.12 | not met at tt and fast_hot |
-| lowest coil terminal (V) | at least -0.25 | -0.06 | -0.07 | -0.17 | met |
+| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.64 | met |
+| PCE at 1.1 V, 6 kOhm, fast_hot (%) | 55, stretch | | | 52.9 | not met |
+| reverse charge at the corner's own amplitude (%) | at most 5 | 15.4 | 1.75 | 7.2 | not met at tt and fast_hot |
+| reverse charge, five mismatch samples at tt (%) | at most 5 | 8.3 to 16.1 | | | not met |
+| VRECT of the five mismatch samples at tt (V) | at least 1.2 | 0.88 to 1.46 | | | not met |
+| cycles from reset release to DONE | at most 150 | 43 | never | 47 | not met at slow_cold |
+| cycles from reset release to VRECT settled | at most 150 | 17 | 1 | 53 | met |
+| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 43.0 | | | met |
+| X above VRECT at turn-on (V) | at most 0.3 | 0.68 | 0.55 | 0.59 | not met |
+| largest voltage on a power device from reset release (V) | at most 1.95 | 2.11 | 1.48 | 2.12 | not met at tt and fast_hot |
+| lowest coil terminal (V) | at least -0.25 | -0.07 | -0.07 | -0.14 | met |
 | skip level, and with DONE low (V) | 1.60 to 1.72, 1.30 to 1.45 | 1.67, 1.38 | 1.68, 1.41 | 1.67, 1.36 | met |
 | calibration logic testbench failures | 0 | 0 | | | met |
 | logic flow violations, worst slack (ns) | 0, at least 0 | 0, 0.11 | | | met |
+
+The tt and slow_cold columns of the reverse charge, overshoot and device
+voltage are at each corner's own amplitude (tt 1.0 V, slow_cold 0.9 V,
+fast_hot 1.1 V). At tt the IP stands 16.8 points of PCE under the stage
+under ideal timing: 7.8 points are the present comparator's turn-on and
+turn-off timing at its best code, 1.8 points its current above ideal gate
+drive, and 8.8 points the search ending three codes late, because the
+sense latch reads LATE only 4.5 to 5 ns after the current zero; the
+calibrated start gains 2.1 points back (`doc/design_notes.rst`, the whole
+IP against the stage reference).
 
 The pump comparator of the next build (`cells/pump_comparator.sp`: the
 gate driver, the trimmed turn-off branch and the late latch) is judged on
@@ -82,13 +95,15 @@ its own benches in the same run, at each corner's VRECT (1.2, 1.0 and
 | late latch offset at 3 sigma, five samples (mV) | 20 | -35 to 41 | | | not met |
 
 In the whole IP this comparator fixed the turn-on at tt (X 0.11 V above
-VRECT, against 0.30 V), but at fast_hot its blanking ends in the valley of
-the current after the ring, and the trimmed branch then opens the switch
-with most of the pulse still to come. Four attempts left fast_hot at
+VRECT, against 0.30 V for the present comparator, both with the deck's
+former 0.5 ns step), but at fast_hot its blanking ends in the valley of
+the current after the ring, where the current falls to about zero, and the
+trimmed branch then opens the switch with most of the pulse still to come;
+it cannot set the pump again in that half-cycle. Four attempts left fast_hot at
 1.0 V between 1.03 V, 37.7% and 1.28 V, 54.2%, and the VDDA current at tt
 between 59.5 and 65.3 uA, so the IP keeps the present comparator for now
 (`doc/design_notes.rst`, the next comparator in the whole IP). The stretch
-row (PCE of at least 80% at tt) reads 74.7%, and the model rows are not
+row (PCE of at least 80% at tt) reads 66.5%, and the model rows are not
 measured, because the model is not built. Every row that is not met, and
 every part of the specification not built yet, is listed in
 `signoff/pending` with its reason and best figure.
@@ -122,7 +137,7 @@ the pytest tests.
 |---|---|
 | `make typ` | one run of the whole rectifier at tt, 1.0 V and 3 kOhm, printing VRECT, PCE and VCR; it fails only when the run fails |
 | `make code CODE=8` | the core at one held trim code at tt, printing VRECT, PCE, reverse charge, overshoot and VDDA current |
-| `make sweep` | the core at each trim code 0 to 15 at tt (1.0 V), slow_cold (1.0 V) and fast_hot (1.1 V) through `signoff sim`, eight runs at a time, printing turn-off time from the current zero, LATE, the delay from X's crossing to the gate, reverse charge and PCE, and whether LATE flips within one code of the least reverse charge; it draws `doc/fixed_code_sweep.png` (not run on this tree: the plot is still the previous tree's tt sweep) |
+| `make sweep` | the core at each trim code 0 to 15 at tt (1.0 V), slow_cold (1.0 V) and fast_hot (1.1 V) through `signoff sim`, eight runs at a time, printing turn-off time from the current zero, LATE, the delay from X's crossing to the gate, reverse charge and PCE, and whether LATE flips within one code of the least reverse charge; it draws `doc/fixed_code_sweep.png` and exits non-zero when the flip misses at a corner, as it does at tt and slow_cold on this tree (21 minutes with `--jobs 6` and two other runs on the 8 cores) |
 | `make stage` | the power stage under ideal gate timing at every corner, the reference for the control |
 | `make hold` | the power stage at fast_hot, 1.1 V and 6 kOhm with both gates held high for 10 cycles, printing the sets and the device voltages before, during and after the hold |
 | `make startup CORNER=slow_cold` | the coil ramped from zero stored energy, printing reset release (`release_us`), calibration done (`done_us`) and VRECT settled (`settle_us`) |
@@ -137,25 +152,19 @@ listed in `signoff/pending`.
 ## Run times
 
 One whole-circuit run of `benches/rectifier.sp` (130 input cycles, 9.6 us)
-takes 4 minutes 41 seconds of wall time on one core at tt through
-`signoff sim` (a copy of the configuration with only the rows at 1.0 V,
-so that it runs the single point), and `make typ` takes 5 minutes 3 seconds,
-because it loads the kit's library itself, which costs about 12 seconds.
-Both were run on an otherwise idle machine. KLU, which the deck selects,
-took the run from 327 to 260 seconds in a pair of `make typ`-style runs
-made side by side with other simulations on the machine, with VRECT,
-PCE and reverse charge within 1.4 mV, 0.05 points and 0.08 points. `make typ`
-reads 1.572 V, 75.0% and 157.2%, a little off the sign-off run's 1.565 V
-and 74.7% (both on the previous tree, whose IP circuits are this tree's
-but for the limiter's calibration reference). `signoff run
-signoff/iroboost.toml` on this tree took 24.5 minutes on 8 cores, alone on
-the machine, 21.3 of them in its spec check, which now includes the
-turn-off, late latch and gate driver benches. `.ci/run` in a fresh clone of
-882c94a, whose circuits and benches are this tree's, with an empty HOME,
-installs included, took 20.8 minutes on 8 cores, alone on the machine, and
-ended SIGNOFF OPEN with 14 pytest tests passed.
-A stage bench run takes
-about 7 seconds and a fixed-code core run about 90 seconds.
+takes about 4 minutes on one core at tt with the deck's 0.25 ns step,
+about as long as at the former 0.5 ns (hand runs of the signoff deck at
+0.5, 0.25 and 0.1 ns took 4.0, 3.8 and 6.5 minutes with other runs on
+the machine). `make typ` on 06bb672 took 4 minutes 29 seconds, the logic
+build included, and printed 1.361 V, 66.5% and 15.4% of reverse charge at
+codes 10 and 10, the sign-off run's figures. It runs ngspice in the HSPICE
+compatibility mode that `signoff sim` uses; a plain `ngspice -b` run of the
+same deck gives codes 7 and 7, 1.572 V and 74.9%, because the kit's
+multi-finger devices differ by a few percent between the two modes
+(`doc/design_notes.rst`, reproducibility under signoff). `signoff run
+signoff/iroboost.toml` on 06bb672 took about 24 minutes on 8 cores, 23.0
+of them in its spec check. A stage bench run takes about 15 seconds and a
+fixed-code core run about 2 minutes.
 
 ## Files
 
