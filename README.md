@@ -163,7 +163,10 @@ same deck gives codes 7 and 7, 1.572 V and 74.9%, because the kit's
 multi-finger devices differ by a few percent between the two modes
 (`doc/design_notes.rst`, reproducibility under signoff). `signoff run
 signoff/iroboost.toml` on 06bb672 took about 24 minutes on 8 cores, 23.0
-of them in its spec check. A stage bench run takes about 15 seconds and a
+of them in its spec check. `.ci/run` in a fresh clone of 5b64304, with an
+empty HOME, installs included, took 24.6 minutes on 8 cores, alone on the
+machine, ended SIGNOFF OPEN with 14 pytest tests passed, and gave the same
+table of figures. A stage bench run takes about 15 seconds and a
 fixed-code core run about 2 minutes.
 
 ## Files
