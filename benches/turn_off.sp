@@ -155,6 +155,9 @@ foreach pass 2 1 3
     let steps = abs(offns[1,15] - offns[0,14])*onramp[1,15]*onramp[0,14]
     let step_ns = vecmax(steps)
     let ramp_codes = mean(onramp)*16
+    * 0.5 ns stands for the driver. The turn_on bench reads 0.23 to 1.57 ns
+    * from OFF to the gate over the corners, and the comparator bench's
+    * off_span rows count the real driver.
     let early_ns = -offns[0] - 0.5
     let late_ns = offns[15] + 0.5
     let k = 15
