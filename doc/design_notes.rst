@@ -1081,3 +1081,35 @@ the README are from that step. The step does not make fast_hot converge.
 The late latch, which decides on X against VRECT 1 ns after the gate
 rises, is the fix for the search, and the mode dependence at fast_hot
 stays open (step_convergence, mode_robustness).
+
+We then ran the other points of the rectifier bench at 0.1 ns, copies of
+the decks of the signoff run on 06bb672 in signoff's mode, against that
+run's 0.25 ns figures (codes, VRECT, PCE and reverse charge):
+
+=========================== ============================= =============================
+point                       0.25 ns                       0.1 ns
+=========================== ============================= =============================
+tt sample 1                 10, 2: 0.888 V, 25.8%, 12.8%  10, 2: 0.892 V, 27.4%, 12.3%
+tt sample 2                 15, 15: 1.347 V, 65.5%, 16.1% 15, 15: 1.344 V, 65.3%, 16.1%
+tt sample 3                 5, 0: 1.334 V, 67.4%, 8.3%    6, 2: 0.892 V, 27.5%, 12.4%
+tt sample 4                 13, 7: 0.875 V, 24.1%, 12.3%  11, 7: 1.103 V, 48.5%, 17.5%
+tt sample 5                 14, 7: 1.461 V, 71.9%, 9.7%   13, 7: 1.476 V, 72.5%, 8.5%
+tt, EMF 0.9 to 1.1 V        5, 6: 1.533 V, 64.2%, 11.8%   4, 4: 1.573 V, 72.3%, 5.5%
+tt, EMF 1.1 to 0.9 V        8, 8: 0.946 V, 38.2%, 10.2%   8, 8: 0.932 V, 38.9%, 11.2%
+slow_cold, EMF 0.9 to 1.1 V 3, 7: 1.296 V, 59.1%, 15.0%   3, 7: 1.037 V, 33.3%, 13.2%
+slow_cold, EMF 1.1 to 0.9 V 4, 4: 0.927 V, 54.7%, 1.6%    8, 8: 0.923 V, 54.4%, 1.5%
+fast_hot, EMF 0.9 to 1.1 V  7, 7: 1.589 V, 63.7%, 9.8%    3, 5: 1.531 V, 62.7%, 5.8%
+fast_hot, EMF 1.1 to 0.9 V  7, 7: 1.228 V, 63.4%, 5.1%    4, 12: 0.984 V, 46.0%, 10.2%
+fast_hot, 1.1 V, 6 kOhm     7, 11: 1.642 V, 52.9%, 25.7%  11, 13: 1.556 V, 47.7%, 26.8%
+=========================== ============================= =============================
+
+Only samples 1, 2 and 5 and the two falls of the EMF at tt and slow_cold
+keep their figures, the last at other codes. Two samples change mode (3 falls to 0.89 V, 4 rises to 1.10 V), and the EMF
+steps move by up to 0.26 V and 26 points. The status of each row is the
+same at both steps: qrev_mismatch, samples_settle, qrev_after_rise,
+qrev_after_fall and vrect_after_fall miss at both (vrect_after_fall at
+0.92 to 0.98 V), and vrect_max holds (1.56 and 1.64 V). So, with the
+present comparator, the calibrated IP's figures away from tt are not yet
+figures in the sense of the plan: they move with the step because the
+search and the operating mode turn small numerical differences into
+different outcomes.

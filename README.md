@@ -44,7 +44,8 @@ from `signoff run signoff/iroboost.toml` on 06bb672, with the present
 comparator and sense latch in the IP and the rectifier deck at a 0.25 ns
 maximum step. At the former 0.5 ns the tt run ended at codes 7 and 7 with
 1.56 V and 74.7%; from 0.25 ns down it ends at codes 10 and 10 with
-1.36 V and 66.5%, and fast_hot does not settle with the step at all
+1.36 V and 66.5%. fast_hot, two of the five mismatch samples and the EMF
+steps still move between 0.25 and 0.1 ns, though no row changes its status
 (`doc/design_notes.rst`, reproducibility under signoff).
 
 | figure | limit | tt | slow_cold | fast_hot | status |
