@@ -1072,7 +1072,9 @@ Each cell gives the two codes, then the figures of the rows read at that
 point: VRECT and PCE at 1.0 V, and at the corner's own amplitude PCE and
 reverse charge at fast_hot, VRECT and reverse charge at slow_cold.
 slow_cold barely moves. fast_hot does not converge: at 1.0 V the same
-codes give 61.7% at 0.25 ns and 68.9% at 0.1 ns, so the operating mode
+codes give 61.7% at 0.25 ns and 68.9% at 0.1 ns, 0.125 ns gives 71.9%
+(codes 7 and 9), and plain ngspice at 0.25 ns 72.3% (codes 9 and 7), so
+pce_min's worst figure is the lowest of these five runs, and the operating mode
 itself, and not only the code, depends on numerical detail there
 (mode_robustness). No row changes its status over these runs: vrect_min and
 pce_min hold (lowest 61.7%), and qrev_max misses at tt and fast_hot. The rectifier deck now uses 0.25 ns, where tt has

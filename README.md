@@ -160,7 +160,7 @@ the machine). `make typ` on 06bb672 took 4 minutes 29 seconds, the logic
 build included, and printed 1.361 V, 66.5% and 15.4% of reverse charge at
 codes 10 and 10, the sign-off run's figures. It runs ngspice in the HSPICE
 compatibility mode that `signoff sim` uses; a plain `ngspice -b` run of the
-same deck gives codes 7 and 7, 1.572 V and 74.9%, because the kit's
+same deck (a hand run at 0.25 ns) gives codes 7 and 7, 1.572 V and 75.0%, because the kit's
 multi-finger devices differ by a few percent between the two modes
 (`doc/design_notes.rst`, reproducibility under signoff). `signoff run
 signoff/iroboost.toml` on 06bb672 took about 24 minutes on 8 cores, 23.0
