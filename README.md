@@ -164,10 +164,15 @@ same deck (a hand run at 0.25 ns) gives codes 7 and 7, 1.572 V and 75.0%, becaus
 multi-finger devices differ by a few percent between the two modes
 (`doc/design_notes.rst`, reproducibility under signoff). `signoff run
 signoff/iroboost.toml` on 06bb672 took about 24 minutes on 8 cores, 23.0
-of them in its spec check. `.ci/run` in a fresh clone of 5b64304, with an
-empty HOME, installs included, took 24.6 minutes on 8 cores, alone on the
+of them in its spec check. `.ci/run` in a fresh clone of d3782a4, with an
+empty HOME, installs included, took 25.3 minutes on 8 cores, alone on the
 machine, ended SIGNOFF OPEN with 14 pytest tests passed, and gave the same
-table of figures. A stage bench run takes about 15 seconds and a
+figures. The same work took 24.6 minutes on 5b64304 and 33.1 minutes on
+e7e176c, both alone on the machine, with each simulation about 30% slower
+in the second; d3782a4 no longer runs the five mismatch samples twice (once
+for qrev_mismatch and again for samples_settle), and its run was at about
+the same speed per simulation as that of e7e176c (the four longest rectifier
+runs took 501 to 571 s against 517 to 601 s). A stage bench run takes about 15 seconds and a
 fixed-code core run about 2 minutes.
 
 ## Files
