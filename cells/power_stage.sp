@@ -6,9 +6,9 @@
 XMN1 RFP RFN VSS VSS sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 as=84.0 ad=84.0 ps=728 pd=728
 XMN2 RFN RFP VSS VSS sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 as=84.0 ad=84.0 ps=728 pd=728
 
-* p-well to deep n-well, 30 x 20 um under each clamp
-XDW1 VSS VRECT sky130_fd_pr__diode_pw2nd_05v5 area=600 perim=100
-XDW2 VSS VRECT sky130_fd_pr__diode_pw2nd_05v5 area=600 perim=100
+* The clamps' deep n-well sits at VRECT. Its junctions to the p-well and the
+* substrate add well under 1 pF to VRECT against the load's 500 pF, and no
+* extraction reports them, so they are not drawn as devices here.
 
 * charge pair, regular threshold so that an X overshoot never opens it
 * 320 um: 72.1% on the stage reference at slow_cold against 74.5% at 480 um
