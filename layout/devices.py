@@ -106,7 +106,7 @@ def via(cell, x, y, lo, hi):
             rect(cell, lay, x - w, y - w, x + w, y + w)
 
 
-def mos(cell, x, y, kind, w, l, nf=1, lvt=False, well=True):
+def mos(cell, x, y, kind, w, l, nf=1, lvt=False, well=True, pitch=0.0):
     """A MOS transistor of nf fingers with the lower left of its diffusion at
     x, y. Gates meet in a poly strap above the diffusion, contacted to a met1
     bar; each source and drain column is a met1 stripe. Columns alternate
@@ -117,7 +117,8 @@ def mos(cell, x, y, kind, w, l, nf=1, lvt=False, well=True):
     (lvtn.4b), and a PMOS's own n-well the diffusion by 0.18 (nwell.5)."""
     wf = snap(w / nf)
     assert wf >= 0.42 - 1e-9, "finger under 0.42 um"
-    pitch = snap(l + 0.17 + 2 * 0.08)          # contact, 0.08 to each gate (licon.11 0.055)
+    # contact, 0.08 to each gate (licon.11 0.055), or wider where the columns above need room
+    pitch = snap(max(l + 0.17 + 2 * 0.08, pitch))
     enc = 0.06                                 # diffusion past an end contact (licon.5c)
     xs = [snap(x + enc + 0.085 + i * pitch) for i in range(nf + 1)]
     x1 = snap(xs[-1] + 0.085 + enc)
@@ -240,20 +241,21 @@ def res_high_po(cell, x, y, l):
     return {"a": pads[0], "b": pads[1], "box": (x - 0.635, y0 - 2.28, x + 0.635, y1 + 2.28)}
 
 
-def mim(cell, x, y, w, l):
+def mim(cell, x, y, w, l, via_pitch=0.4):
     """A cap_mim_m3_1 of w x l with the lower left of its capm at x, y. The
     bottom plate is met3, 0.2 beyond the capm (capm.3 0.14); the top plate is
     met4, 0.195 inside it, with via3 at 0.4 pitch 0.3 inside the capm edge
-    (capm.4 0.14 and via3 rules). The bottom plate is reached on met3 to the
+    (capm.4 0.14 and via3 rules); a large plate may take a sparser grid. The bottom plate is reached on met3 to the
     left and right of the capm. Returns the plates and the outline."""
     x1, y1 = snap(x + w), snap(y + l)
     rect(cell, "capm", x, y, x1, y1)
     bot = rect(cell, "m3", x - 0.2, y - 0.2, x1 + 0.2, y1 + 0.2)
     top = rect(cell, "m4", x + 0.195, y + 0.195, x1 - 0.195, y1 - 0.195)
-    nx = fit(w, 0.2, 0.2, 0.3)
-    ny = fit(l, 0.2, 0.2, 0.3)
-    for ox in cuts(nx, 0.2, 0.2):
-        for oy in cuts(ny, 0.2, 0.2):
+    gap = via_pitch - 0.2
+    nx = fit(w, 0.2, gap, 0.3)
+    ny = fit(l, 0.2, gap, 0.3)
+    for ox in cuts(nx, 0.2, gap):
+        for oy in cuts(ny, 0.2, gap):
             cx, cy = (x + x1) / 2 + ox, (y + y1) / 2 + oy
             rect(cell, "via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
     return {"bot": bot, "top": top, "box": bot}
