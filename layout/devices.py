@@ -103,7 +103,9 @@ def via(cell, x, y, lo, hi):
             if lay == "li":
                 continue
             w = h + enc
-            rect(cell, lay, x - w, y - w, x + w, y + w)
+            # met3 pads stand upright for met3's least area (met3.6, 0.24 um2)
+            t = max(w, 0.33) if lay == "m3" else w
+            rect(cell, lay, x - w, y - t, x + w, y + t)
 
 
 def mos(cell, x, y, kind, w, l, nf=1, lvt=False, well=True, pitch=0.0):
@@ -145,7 +147,8 @@ def mos(cell, x, y, kind, w, l, nf=1, lvt=False, well=True, pitch=0.0):
     # source and drain columns: licon at 0.34 pitch, 0.04 inside the ends
     n = max(1, fit(wf, 0.17, 0.17, 0.04))
     cys = [snap((y + y1) / 2 + o) for o in cuts(n, 0.17, 0.17)]
-    nm = max(1, fit(wf, 0.17, 0.19, 0.0))
+    li_len = (n - 1) * 0.34 + 0.17 + 2 * 0.08
+    nm = max(1, fit(min(wf, li_len), 0.17, 0.19, 0.0))
     mys = [snap((y + y1) / 2 + o) for o in cuts(nm, 0.17, 0.19)]
     stripes = []
     for cx in xs:
