@@ -151,7 +151,9 @@ def mos(cell, x, y, kind, w, l, nf=1, lvt=False, well=True, pitch=0.0):
     for cx in xs:
         for cy in cys:
             rect(cell, "licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-        rect(cell, "li", cx - 0.085, cys[0] - 0.165, cx + 0.085, cys[-1] + 0.165)
+        # li covers the mcon column too, which can run past the last licon
+        rect(cell, "li", cx - 0.085, min(cys[0] - 0.165, mys[0] - 0.085),
+             cx + 0.085, max(cys[-1] + 0.165, mys[-1] + 0.085))
         for my in mys:
             rect(cell, "mcon", cx - 0.085, my - 0.085, cx + 0.085, my + 0.085)
         top = min(mys[-1] + 0.145, y1 + 0.06)
