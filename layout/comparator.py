@@ -1,13 +1,16 @@
 """The pump comparator, drawn from its schematic as two device rows over one
 wiring channel.
 
-PMOS devices and the MIM capacitors stand in the upper row and NMOS devices
-and the poly resistors in the lower one, each placed in the order of PLAN.
-Every pin drops a column into the channel between the rows: met4 from the
-upper row, met2 from the lower one. Each net owns one met3 track over the
+The upper row holds the PMOS, the MIM capacitors and the poly resistors,
+and also the NMOS of the slow, high-impedance nodes, so that those nets stay
+in one row. The lower row holds the other NMOS. Devices go in the order of
+PLAN. Every pin drops a column into the channel between the rows: met4 from
+the upper row, met2 from the lower one. Each net owns one met3 track over the
 span of its columns, and tracks whose spans do not overlap share a height.
-Columns and tracks run on different layers, so nothing needs to search its
-way around anything else.
+Nets of the upper row alone take the tracks nearest it, and those of the
+lower row the tracks nearest theirs, which keeps the columns short. Columns
+and tracks run on different layers, so nothing needs to search its way
+around anything else.
 """
 
 import re
@@ -24,17 +27,17 @@ SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "comparator.sp"
 # halves of a device split for matching, "dummy" a shorted VRECT device and
 # "port:NET" a column to the cell's top (upper row) or bottom (lower row).
 PLAN = [
-    # enable delay, with the bias capacitors
+    # enable delay and the bias capacitors
     (["XEDCAP", "XCB", "XCBS", "XENP", "XEDD", "XEDC", "XEDS", "XEI1P", "XEI2P1", "XEI2P2"],
      ["port:VSS", "port:VDDA", "port:EN", "XENN", "XEDB", "XEDR", "XEI1N", "XEI2N1", "XEI2N2",
-      "port:IB", "XRS", "XMB"]),
-    # the common-gate branches in common centroid, their first inverters and
-    # the trim ladder
-    (["port:VRECT", "dummy", "XMOF/a", "XMSN/a", "XMON/a", "XMR/a", "XMR/b",
-      "XMON/b", "XMSN/b", "XMOF/b", "dummy", "port:X", "XMT0", "XMT1", "XMT2", "XMT3",
-      "XI1P", "XI3P", "XI4P", "XMT0P", "XMT1P", "XMT2P", "XMT3P"],
-     ["XMRS", "XMONS", "XMSNS", "XMOFS", "XI1N", "XI3N", "XI4N", "XR0", "XR1", "XR2", "XR3",
-      "port:T0", "port:T1", "port:T2", "port:T3", "XMT0N", "XMT1N", "XMT2N", "XMT3N"]),
+      "port:IB", "XMB"]),
+    # the common-gate branches in common centroid with their sinks and first
+    # inverters, then the trim ladder and its switches
+    (["XRS", "port:VRECT", "dummy", "XMOF/a", "XMSN/a", "XMON/a", "XMR/a", "XMR/b",
+      "XMON/b", "XMSN/b", "XMOF/b", "dummy", "XMRS", "XMONS", "XMSNS", "XMOFS",
+      "XI1N", "XI3N", "XI4N", "XI1P", "XI3P", "XI4P", "port:X", "XR0", "XR1", "XR2", "XR3",
+      "XMT0", "XMT1", "XMT2", "XMT3", "XMT0P", "XMT1P", "XMT2P", "XMT3P"],
+     ["port:T0", "port:T1", "port:T2", "port:T3", "XMT0N", "XMT1N", "XMT2N", "XMT3N"]),
     # second inverters
     (["XI2P", "XI5P"],
      ["XI2N", "XI5N", "port:SN"]),
@@ -48,25 +51,28 @@ PLAN = [
       "XQ1P1", "XQ1P2", "XQ2P1", "XQ2P2"],
      ["XR1N1", "XR1N2", "XR3N1", "XR3N2", "XR2N1", "XR2N2", "XR2N3",
       "XQ1N1", "XQ1N2", "XQ2N1", "XQ2N2"]),
-    # blanking and the delayed state
-    (["XBP1", "XBP2", "XQDP", "XFP", "XQFP"],
-     ["XBN1", "XBN3", "XBN2", "XBC", "XQDN", "XFN1", "XFN2", "XFC", "XQFN"]),
+    # blanking and the delayed state, whole in the upper row
+    (["XBP1", "XBP2", "XQDP", "XBN1", "XBN3", "XBN2", "XBC", "XQDN",
+      "XFN1", "XFN2", "XFC", "XQFN", "XFP", "XQFP"],
+     []),
     # driver logic and non-overlap
     (["XD4P1", "XD4P2", "XD4P3", "XD6P1", "XD6P2", "XD6P3", "XD7P", "XD8P1", "XD8P2", "XD9P"],
      ["XD4N1", "XD4N2", "XD4N3", "XD6N1", "XD6N2", "XD6N3", "XD7N", "XD8N1", "XD8N2", "XD9N"]),
     # output pair and start-up switches
-    (["port:RFY", "XSGP", "XSWP", "port:RFX", "XDOP", "port:G", "port:GO"],
+    (["port:RFY", "XSGP", "XSWP", "port:RFX", "port:VSS", "XDOP", "port:G", "port:GO"],
      ["XSGN", "XSWN", "XDON"]),
 ]
 SPLIT = {"XMR", "XMON", "XMSN", "XMOF"}
 
+# Slow nodes on microamps: the common-gate outputs, the trim ladder and the
+# starved delays. Each keeps the tracks beside it free over its span.
+QUIET = {"ONO", "SNO", "OFO", "XT", "XL1", "XL2", "XL3", "BN", "FN"}
+
 TRACK_W = 0.34      # met3 over a via2 (0.065) or a via3 (0.06)
 TRACK_PITCH = 0.64  # met3 spacing 0.3
-# high-impedance nets: the common-gate outputs, the trim ladder and the first
-# inverters' outputs
-QUIET = {"ONO", "SNO", "OFO", "XT", "XL1", "XL2", "XL3", "ONB", "SNB", "OFB"}
 UPPER_PITCH = 0.70  # met4 columns over stacks with 0.38 met3 pads
 LOWER_PITCH = 0.48  # met2 columns 0.28 wide
+RUN_GAP = 1.8       # a new run's body column, and n-well spacing
 
 
 def parse(path=SCHEMATIC):
@@ -93,23 +99,37 @@ class Comparator:
         self.lower_pins = []    # (x, y, net)
         self.upper_ports = []   # (x, net)
         self.lower_ports = []
-        self.islands = []       # (x0, x1, body, top) of PMOS runs
-        self.lower_spans = []   # (x0, x1, bottom) of NMOS devices
-        self.resistors = []     # (x0, x1, bottom)
+        self.runs = []          # (x0, x1, kind, body, top) of upper MOS runs
+        self.lower_spans = []   # (x0, x1, bottom) of lower NMOS
+        self.key = None
+        self.tall = 0.0         # top of the capacitors and resistors
+
+    def device(self, item):
+        """model, nets, parameters of a row item, halved where split"""
+        if item == "dummy":
+            return "sky130_fd_pr__pfet_01v8_lvt", ["VRECT"] * 4, {"w": 2, "l": 1}
+        name = item.split("/")[0]
+        model, nets, params = self.devices[name]
+        if name in SPLIT:
+            params = dict(params, w=params["w"] / 2)
+        return model, nets, params
+
+    def run_key(self, item):
+        """(kind, body) of an upper MOS, or None for anything else"""
+        if item.startswith("port:"):
+            return "port"
+        model = self.device(item)[0]
+        if "fet" not in model:
+            return None
+        return ("p" if "pfet" in model else "n", self.device(item)[1][3])
 
     def place_upper(self, x, item):
-        """a PMOS or capacitor with its diffusion bottom at y = 0 of the upper cell"""
+        """one upper-row item standing on y = 0 of the upper cell"""
         c = self.upper
         if item.startswith("port:"):
             self.upper_ports.append((snap(x + 0.4), item[5:]))
             return x + 1.1, None
-        if item == "dummy":
-            model, nets, params = "sky130_fd_pr__pfet_01v8_lvt", ["VRECT"] * 4, {"w": 4, "l": 1}
-            split = True
-        else:
-            name = item.split("/")[0]
-            model, nets, params = self.devices[name]
-            split = name in SPLIT
+        model, nets, params = self.device(item)
         if "cap_mim" in model:
             w, l = params["w"], params["l"]
             mim(c, x + 0.2, 1.2, w, l)
@@ -121,11 +141,25 @@ class Comparator:
             tx = snap(x + 0.2 + w / 2)
             rect(c, "m4", tx - 0.17, 0.55, tx + 0.17, 1.6)
             self.upper_pins.append((tx, 0.55, nets[0], "m4"))
-            return x + w + 1.6, "cap"   # 1.34 from capm to other met3
-        w = params["w"] / (2 if split else 1)
+            self.tall = max(self.tall, 1.4 + l)
+            return x + w + 1.6, None   # 1.34 from capm to other met3
+        if "res_high_po" in model:
+            l = params["l"]
+            rx = snap(x + 1.2)
+            r = res_high_po(c, rx, 2.28, l)
+            bot, top = r["a"], r["b"]
+            self.upper_pins.append((rx, (bot[1] + bot[3]) / 2, nets[0], "m1"))
+            # the upper head jogs right on met1 to a column of its own
+            ty = (top[1] + top[3]) / 2
+            rect(c, "m1", rx - 0.125, ty - 0.16, rx + 0.86, ty + 0.16)
+            self.upper_pins.append((snap(rx + 0.7), ty, nets[1], "m1"))
+            self.tall = max(self.tall, 4.56 + l)
+            return rx + 2.0, None
         l, nf = params["l"], int(params.get("nf", 1))
         d, g, s, b = nets
-        dev = mos(c, x, 0.0, "p", w, l, nf, lvt=model.endswith("lvt"), well=False, pitch=UPPER_PITCH)
+        kind = "p" if "pfet" in model else "n"
+        dev = mos(c, x, 0.0, kind, params["w"], l, nf, lvt=model.endswith("lvt"),
+                  well=False, pitch=UPPER_PITCH)
         right = dev["box"][2] - 0.125
         gx = snap(right + 0.56)
         gb = dev["g"]
@@ -134,31 +168,18 @@ class Comparator:
         for stripes, net in ((dev["s"], s), (dev["d"], d)):
             for st in stripes:
                 self.upper_pins.append(((st[0] + st[2]) / 2, (st[1] + st[3]) / 2, net, "m1"))
-        return gx + 0.56, (x, right, b, dev["box"][3])
+        return gx + 0.56, (x, right, kind, b, dev["box"][3])
 
     def place_lower(self, x, item):
-        """an NMOS with its gate bar just under y = 0, or a resistor hanging down"""
+        """an NMOS with its gate bar just under y = 0"""
         c = self.cell
         if item.startswith("port:"):
             self.lower_ports.append((snap(x + 0.3), item[5:]))
             return x + 0.9
-        model, nets, params = self.devices[item]
-        if "res_high_po" in model:
-            l = params["l"]
-            rx = snap(x + 0.8)
-            r = res_high_po(c, rx, -2.28 - l, l)
-            self.resistors.append((x, rx + 1.6, -4.56 - l))
-            top, bot = r["b"], r["a"]
-            self.lower_pins.append((rx, (top[1] + top[3]) / 2, nets[1]))
-            # the lower head jogs right on met1 to a column of its own
-            by = (bot[1] + bot[3]) / 2
-            rect(c, "m1", rx - 0.125, by - 0.16, rx + 0.86, by + 0.16)
-            self.lower_pins.append((snap(rx + 0.7), by, nets[0]))
-            return rx + 2.2
+        model, nets, params = self.device(item)
         l, nf, w = params["l"], int(params.get("nf", 1)), params["w"]
-        wf = snap(w / nf)
         d, g, s, b = nets
-        y = snap(-0.7 - wf)
+        y = snap(-0.7 - w / nf)
         dev = mos(c, x, y, "n", w, l, nf, lvt=model.endswith("lvt"))
         right = dev["box"][2] - 0.125
         gx = snap(right + 0.5)
@@ -171,65 +192,80 @@ class Comparator:
         self.lower_spans.append((x, right, y))
         return gx + 0.5
 
-    def body(self, item):
-        """the body net of an upper-row MOS, or None"""
-        if item == "dummy":
-            return "VRECT"
-        name = item.split("/")[0]
-        if name not in self.devices or "cap_mim" in self.devices[name][0]:
-            return None
-        return self.devices[name][1][3]
-
     def place(self):
-        self.current = None
         x = 0.0
         placed = []
         for upper, lower in PLAN:
             xu = xl = x
             for item in upper:
-                body = self.body(item)
-                if body and body != self.current:
-                    xu += 1.8       # the new island's body column, n-well spacing
-                if not item.startswith("port:"):
-                    self.current = body
+                key = self.run_key(item)
+                if key not in (None, "port") and key != self.key:
+                    xu += RUN_GAP
+                if key != "port":
+                    self.key = key
                 xu, p = self.place_upper(xu, item)
-                if p:
+                if key != "port":
                     placed.append(p)
             for item in lower:
                 xl = self.place_lower(xl, item)
             self.lower_end = snap(xl)
             x = max(xu, xl) + 1.0
         self.width = snap(x)
-        # n-well islands: runs of PMOS on one body, broken by capacitors
+        # runs of upper MOS of one kind and body, broken by anything else
         run = []
-        for p in placed + ["cap"]:
-            if p != "cap" and (not run or p[2] == run[-1][2]):
+        for p in placed + [None]:
+            if p and run and p[2:4] == run[-1][2:4]:
                 run.append(p)
                 continue
             if run:
-                self.islands.append((run[0][0], run[-1][1], run[0][2], max(q[3] for q in run)))
-            run = [p] if p != "cap" else []
+                self.runs.append((run[0][0], run[-1][1], run[0][2], run[0][3], max(q[4] for q in run)))
+            run = [p] if p else []
 
     def wells(self):
-        """n-wells with a tap strip along their top, substrate taps under the NMOS"""
-        for x0, x1, body, top in self.islands:
+        """n-wells with an n-tap strip along their top, p-tap strips over the
+        upper NMOS and under the lower ones"""
+        for x0, x1, kind, body, top in self.runs:
             ty = snap(top + 0.3)
-            strip = tap(self.upper, x0 + 0.8, ty, x1, ty + 0.41, "n")
-            rect(self.upper, "nwell", x0 - 1.3, -0.3, x1 + 0.3, ty + 0.71)
-            # body column left of the island's first device, on a met1 spur
+            strip = tap(self.upper, x0 + 0.8, ty, x1, ty + 0.41, "n" if kind == "p" else "p")
+            if kind == "p":
+                rect(self.upper, "nwell", x0 - 1.3, -0.3, x1 + 0.3, ty + 0.71)
+            # body column left of the run's first device, on a met1 spur
             rect(self.upper, "m1", x0 - 1.06, strip[1], x0 + 1.6, strip[3])
             self.upper_pins.append((snap(x0 - 0.9), (strip[1] + strip[3]) / 2, body, "m1"))
-        self.top = max(i[3] for i in self.islands) + 1.2
+        self.top = snap(max([r[4] + 1.2 for r in self.runs] + [self.tall + 0.5]))
         bottom = snap(min(y for _, _, y in self.lower_spans) - 0.45)
         self.tap_y = bottom
-        # each stretch's VSS column stands in the gap at its right end
-        start = self.lower_spans[0][0]
-        for r0, r1, _ in sorted(self.resistors) + [(self.lower_end, self.lower_end, 0)]:
-            if r0 - start > 2.0:
-                strip = tap(self.cell, start + 0.6, bottom - 0.41, r0 - 0.6, bottom, "p")
-                rect(self.cell, "m1", strip[2] - 1.6, strip[1], r0 + 0.16, strip[3])
-                self.lower_pins.append((snap(r0), (strip[1] + strip[3]) / 2, "VSS"))
-            start = r1 + 0.6
+        # the lower strip's VSS column stands in the gap at the row's end
+        x0, x1 = self.lower_spans[0][0], self.lower_end
+        strip = tap(self.cell, x0 + 0.6, bottom - 0.41, x1 - 0.6, bottom, "p")
+        rect(self.cell, "m1", strip[2] - 1.6, strip[1], x1 + 0.16, strip[3])
+        self.lower_pins.append((x1, (strip[1] + strip[3]) / 2, "VSS"))
+
+    def pack(self, nets, spans, base):
+        """tracks for a group of nets from height index base up; quiet nets
+        keep their neighbours free over their span"""
+        used = []
+        track = {}
+
+        def clash(i, x0, x1):
+            return 0 <= i < len(used) and any(not (x1 + 0.85 < a or x0 - 0.85 > b) for a, b in used[i])
+
+        for net in sorted(nets, key=lambda n: (n not in QUIET, spans[n][0])):
+            x0, x1 = spans[net]
+            i = 0
+            while True:
+                near = (i - 1, i, i + 1) if net in QUIET else (i,)
+                quiet_near = any(track.get(n) in (i - 1, i + 1) and n in QUIET
+                                 and not (x1 + 0.85 < spans[n][0] or x0 - 0.85 > spans[n][1])
+                                 for n in track)
+                if not any(clash(j, x0, x1) for j in near) and not quiet_near:
+                    break
+                i += 1
+            while len(used) <= i + (1 if net in QUIET else 0):
+                used.append([])
+            used[i].append((x0, x1))
+            track[net] = i
+        return {n: base + i for n, i in track.items()}, base + len(used)
 
     def route(self):
         c = self.cell
@@ -243,42 +279,22 @@ class Comparator:
             x0, x1 = spans.get(p[2], (p[0], p[0]))
             spans[p[2]] = (min(x0, p[0]), max(x1, p[0]))
 
-        # Left-edge packing of the spans into tracks, the quiet nets first at
-        # the foot of the channel. A quiet net keeps the tracks on either
-        # side free over its span, so that its only neighbours are columns.
-        used = []   # per track, the x intervals taken
-        track = {}
-
-        def free(i, x0, x1):
-            return i < 0 or i >= len(used) or all(x1 + 0.85 < a or x0 - 0.85 > b for a, b in used[i])
-
-        order = sorted(spans, key=lambda n: (n not in QUIET, spans[n][0]))
-        for net in order:
-            x0, x1 = spans[net]
-            quiet = net in QUIET
-            i = 0
-            while True:
-                near = (i - 1, i, i + 1) if quiet else (i,)
-                guard = [j for j in (i - 1, i + 1) if 0 <= j < len(used)]
-                if all(free(j, x0, x1) for j in near) and not any(
-                        (track.get(n) in guard and n in QUIET and not (x1 + 0.85 < spans[n][0] or x0 - 0.85 > spans[n][1]))
-                        for n in track):
-                    break
-                i += 1
-            while len(used) <= i + (1 if quiet else 0):
-                used.append([])
-            used[i].append((x0, x1))
-            track[net] = i
-        ends = used
+        # lower-row nets at the foot, mixed nets, upper-row nets at the top
+        up = {p[2] for p in upper}
+        down = {p[2] for p in lower}
+        index, n = {}, 0
+        for group in (down - up, down & up, up - down):
+            got, n = self.pack(group, spans, n)
+            index.update(got)
         base = 0.9
-        ty = {n: snap(base + TRACK_PITCH * i + TRACK_W / 2) for n, i in track.items()}
+        ty = {net: snap(base + TRACK_PITCH * i + TRACK_W / 2) for net, i in index.items()}
         for net, (x0, x1) in spans.items():
             rect(c, "m3", x0 - 0.25, ty[net] - TRACK_W / 2, x1 + 0.25, ty[net] + TRACK_W / 2)
-        lift = snap(base + TRACK_PITCH * len(ends) + 0.6)
+        lift = snap(base + TRACK_PITCH * n + 0.6)
         self.cell.add(gdstk.Reference(self.upper, (0, lift)))
         top_edge = snap(lift + self.top)
-        bottom_edge = snap(min([self.tap_y - 1.0] + [r[2] for r in self.resistors]))
-        ports = {}
+        bottom_edge = snap(self.tap_y - 1.0)
+        ports = {"up": {}, "down": {}}
 
         # lower columns: via1 on the pin, met2 up to the track, via2. The
         # column and the track enclose a via on their own.
@@ -286,7 +302,7 @@ class Comparator:
             t = ty[net]
             if y is None:
                 rect(c, "m2", x - 0.14, bottom_edge, x + 0.14, t + 0.185)
-                ports.setdefault(net, ("m2", x - 0.14, bottom_edge, x + 0.14, bottom_edge + 0.6))
+                ports["down"].setdefault(net, ("m2", x - 0.14, bottom_edge, x + 0.14, bottom_edge + 0.6))
             else:
                 via(c, x, y, "m1", "m2")
                 rect(c, "m2", x - 0.14, y - 0.16, x + 0.14, t + 0.185)
@@ -297,20 +313,21 @@ class Comparator:
             t = ty[net]
             if y is None:
                 rect(c, "m4", x - 0.17, t - 0.165, x + 0.17, top_edge)
-                ports.setdefault(net, ("m4", x - 0.17, top_edge - 0.6, x + 0.17, top_edge))
+                ports["up"].setdefault(net, ("m4", x - 0.17, top_edge - 0.6, x + 0.17, top_edge))
             else:
                 y = snap(y + lift)
                 if layer == "m1":
                     via(c, x, y, "m1", "m4")
                 rect(c, "m4", x - 0.17, t - 0.165, x + 0.17, y + 0.17)
             rect(c, "via3", x - 0.1, t - 0.1, x + 0.1, t + 0.1)
-        self.ports = ports
         self.box = (-0.5, bottom_edge, self.width, top_edge)
         return ports
 
 
 def draw(lib, name="comparator"):
-    """the comparator cell; returns it with its ports as name -> (layer, x0, y0, x1, y1)"""
+    """the comparator cell; returns it, its ports on the top edge ("up") and
+    on the bottom edge ("down") as name -> (layer, x0, y0, x1, y1), and its
+    outline"""
     comp = Comparator(lib, name)
     comp.place()
     comp.wells()
@@ -323,7 +340,7 @@ if __name__ == "__main__":
     from devices import label
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell, ports, box = draw(lib)
-    for net, (layer, x0, y0, x1, y1) in ports.items():
+    for net, (layer, x0, y0, x1, y1) in {**ports["up"], **ports["down"]}.items():
         label(cell, layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/comparator.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
