@@ -10,12 +10,27 @@ ifneq ($(AMP),)
 AT := --at vdd=$(AMP)
 endif
 
-.PHONY: all vvp typ code sweep stage hold startup corners rtl flow pytest signoff test clean
+.PHONY: all vvp layout core typ code sweep stage hold startup corners rtl flow pytest signoff test clean
 
 all: vvp
 
 vvp:
 	$(MAKE) -C rtl vvp
+
+# The drawn core: core.gds, power_stage.gds and comparator.gds in
+# build/layout. The rectifier benches simulate the power stage as extracted,
+# with its fingers merged back into the schematic's devices.
+LAYOUT_PYTHON := $(firstword $(wildcard build/venv/bin/python) $(PYTHON))
+layout:
+	$(LAYOUT_PYTHON) layout/core.py build/layout
+	rm -rf build/extracted
+	signoff extract signoff/core.toml power_stage --to build/extracted
+	$(PYTHON) tools/merge_fingers.py build/extracted/power_stage.spice cells/power_stage.sp \
+	    build/extracted/power_stage.merged.spice
+
+# the core's DRC, LVS, extraction and its own row on the extracted netlist
+core: layout
+	signoff run signoff/core.toml
 
 # ngspice in the HSPICE compatibility mode that signoff sim runs it in. The
 # kit's multi-finger devices differ by a few percent between the modes, and
@@ -105,7 +120,8 @@ flow:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: vvp
+signoff: vvp layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

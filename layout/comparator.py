@@ -18,7 +18,7 @@ from pathlib import Path
 
 import gdstk
 
-from devices import mos, mim, rect, res_high_po, snap, tap, via
+from devices import label, mim, mos, rect, res_high_po, snap, tap, via
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "comparator.sp"
 
@@ -102,6 +102,8 @@ class Comparator:
         self.runs = []          # (x0, x1, kind, body, top) of upper MOS runs
         self.lower_spans = []   # (x0, x1, bottom) of lower NMOS
         self.key = None
+        self.upper_straps = []  # (x, y) of pins on their run's body net
+        self.lower_straps = []  # (x, y) of lower pins on VSS
         self.tall = 0.0         # top of the capacitors and resistors
 
     def device(self, item):
@@ -164,10 +166,15 @@ class Comparator:
         gx = snap(right + 0.56)
         gb = dev["g"]
         rect(c, "m1", gb[0], gb[1], gx + 0.16, gb[3])
-        self.upper_pins.append((gx, (gb[1] + gb[3]) / 2, g, "m1"))
+        # pins on the body net strap up to the run's tap strip instead
+        pins = [(gx, (gb[1] + gb[3]) / 2, g)]
         for stripes, net in ((dev["s"], s), (dev["d"], d)):
-            for st in stripes:
-                self.upper_pins.append(((st[0] + st[2]) / 2, (st[1] + st[3]) / 2, net, "m1"))
+            pins += [((st[0] + st[2]) / 2, (st[1] + st[3]) / 2, net) for st in stripes]
+        for px, py, net in pins:
+            if net == b:
+                self.upper_straps.append((px, py))
+            else:
+                self.upper_pins.append((px, py, net, "m1"))
         return gx + 0.56, (x, right, kind, b, dev["box"][3])
 
     def place_lower(self, x, item):
@@ -188,7 +195,11 @@ class Comparator:
         self.lower_pins.append((gx, (gb[1] + gb[3]) / 2, g))
         for stripes, net in ((dev["s"], s), (dev["d"], d)):
             for st in stripes:
-                self.lower_pins.append(((st[0] + st[2]) / 2, (st[1] + st[3]) / 2, net))
+                pin = ((st[0] + st[2]) / 2, (st[1] + st[3]) / 2)
+                if net == b:
+                    self.lower_straps.append(pin)
+                else:
+                    self.lower_pins.append(pin + (net,))
         self.lower_spans.append((x, right, y))
         return gx + 0.5
 
@@ -230,16 +241,29 @@ class Comparator:
             if kind == "p":
                 rect(self.upper, "nwell", x0 - 1.3, -0.3, x1 + 0.3, ty + 0.71)
             # body column left of the run's first device, on a met1 spur
-            rect(self.upper, "m1", x0 - 1.06, strip[1], x0 + 1.6, strip[3])
-            self.upper_pins.append((snap(x0 - 0.9), (strip[1] + strip[3]) / 2, body, "m1"))
+            rect(self.upper, "m1", x0 - 1.06, strip[1], x1 + 0.8, strip[3])
+            sy = (strip[1] + strip[3]) / 2
+            self.upper_pins.append((snap(x0 - 0.9), sy, body, "m1"))
+            for px, py in self.upper_straps:
+                if x0 - 1.06 < px < x1 + 0.8:
+                    self.strap(self.upper, px, py, sy)
         self.top = snap(max([r[4] + 1.2 for r in self.runs] + [self.tall + 0.5]))
         bottom = snap(min(y for _, _, y in self.lower_spans) - 0.45)
         self.tap_y = bottom
         # the lower strip's VSS column stands in the gap at the row's end
         x0, x1 = self.lower_spans[0][0], self.lower_end
         strip = tap(self.cell, x0 + 0.6, bottom - 0.41, x1 - 0.6, bottom, "p")
-        rect(self.cell, "m1", strip[2] - 1.6, strip[1], x1 + 0.16, strip[3])
-        self.lower_pins.append((x1, (strip[1] + strip[3]) / 2, "VSS"))
+        rect(self.cell, "m1", x0 - 0.2, strip[1], x1 + 0.16, strip[3])
+        sy = (strip[1] + strip[3]) / 2
+        self.lower_pins.append((x1, sy, "VSS"))
+        for px, py in self.lower_straps:
+            self.strap(self.cell, px, py, sy)
+
+    def strap(self, cell, x, y0, y1):
+        """a pin tied to a tap strip's met1 by a met2 strap"""
+        via(cell, x, y0, "m1", "m2")
+        via(cell, x, y1, "m1", "m2")
+        rect(cell, "m2", x - 0.14, min(y0, y1), x + 0.14, max(y0, y1))
 
     def pack(self, nets, spans, base):
         """tracks for a group of nets from height index base up; quiet nets
@@ -332,16 +356,16 @@ def draw(lib, name="comparator"):
     comp.place()
     comp.wells()
     ports = comp.route()
+    for edge in ("up", "down"):
+        for net, (layer, x0, y0, x1, y1) in ports[edge].items():
+            label(comp.cell, layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
     return comp.cell, ports, comp.box
 
 
 if __name__ == "__main__":
     import sys
-    from devices import label
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell, ports, box = draw(lib)
-    for net, (layer, x0, y0, x1, y1) in {**ports["up"], **ports["down"]}.items():
-        label(cell, layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/comparator.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out))

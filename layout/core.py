@@ -4,8 +4,8 @@ Comparator 1 (gate G1, input X1) stands left of the axis and comparator 2 is
 its mirror image, so that both drivers face the axis and the power stage's
 gate pins. A channel between the comparators and the power stage carries
 the fourteen links on met3 straps with met4 risers, and a channel under the
-comparators joins their shared ports. `python3 layout/core.py OUT.gds`
-writes the GDS; it is a generated file and is not committed.
+comparators joins their shared ports. `python3 layout/core.py [FOLDER]`
+writes the GDS files, which are generated and not committed.
 """
 
 import math
@@ -123,11 +123,18 @@ def draw(lib):
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")
+    """core.gds, and power_stage.gds and comparator.gds with the same cells,
+    in the folder given (build/layout by default)"""
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    folder.mkdir(parents=True, exist_ok=True)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     core = draw(lib)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
+    lib.write_gds(str(folder / "core.gds"))
+    for name in ("power_stage", "comparator"):
+        cell = next(c for c in lib.cells if c.name == name)
+        part = gdstk.Library(unit=1e-6, precision=1e-9)
+        part.add(cell, *cell.dependencies(True))
+        part.write_gds(str(folder / f"{name}.gds"))
     (x0, y0), (x1, y1) = core.bounding_box()
     print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) / 1e6:.3f} mm2")
 
