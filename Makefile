@@ -10,7 +10,7 @@ ifneq ($(AMP),)
 AT := --at vdd=$(AMP)
 endif
 
-.PHONY: all vvp layout core typ code sweep stage hold startup corners rtl flow pytest signoff test clean
+.PHONY: all vvp gds layout core typ code sweep stage hold startup corners rtl flow pytest signoff test clean
 
 all: vvp
 
@@ -21,8 +21,10 @@ vvp:
 # build/layout. The rectifier benches simulate the power stage as extracted,
 # with its fingers merged back into the schematic's devices.
 LAYOUT_PYTHON := $(firstword $(wildcard build/venv/bin/python) $(PYTHON))
-layout:
+gds:
 	$(LAYOUT_PYTHON) layout/core.py build/layout
+
+layout: gds
 	rm -rf build/extracted
 	signoff extract signoff/core.toml power_stage --to build/extracted
 	$(PYTHON) tools/merge_fingers.py build/extracted/power_stage.spice cells/power_stage.sp \
@@ -38,13 +40,16 @@ core: layout
 SPICE_MODE = printf 'set ngbehavior=hsa\n' > $(1)/.spiceinit
 SPICE_RUN = SPICE_USERINIT_DIR=$(CURDIR)/$(1) ngspice -b
 
+# the drawn power stage in place of its schematic, as signoff simulates it
+DRAWN = s\#\.\./cells/power_stage\.sp\#$(CURDIR)/build/extracted/power_stage.merged.spice\#
+
 # One run of the whole rectifier at tt, 1.0 V and 3 kOhm. It fails only when
 # the run itself fails; the rows are judged by make test.
 TYP := build/typ
-typ: vvp
+typ: vvp layout
 	rm -rf $(TYP) && mkdir -p $(TYP)
 	$(call SPICE_MODE,$(TYP))
-	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#\$$ROOT#$(CURDIR)#' benches/rectifier.sp > $(TYP)/rectifier.sp
+	sed -e '$(DRAWN)' -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#\$$ROOT#$(CURDIR)#' benches/rectifier.sp > $(TYP)/rectifier.sp
 	cd $(TYP) && $(call SPICE_RUN,$(TYP)) rectifier.sp > rectifier.log 2>&1
 	$(PYTHON) benches/measure.py $(TYP) > $(TYP)/figures.txt
 	@grep -E '^(vrect|pce_pct|vcr_pct) =' $(TYP)/figures.txt
@@ -52,9 +57,9 @@ typ: vvp
 # The core at one held trim code, at tt, with the start-up mode until 3 us.
 CODE ?= 8
 CODEDIR := build/code$(CODE)
-code:
+code: layout
 	rm -rf $(CODEDIR) && mkdir -p $(CODEDIR)
-	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' benches/fixed_code.sp > $(CODEDIR)/fixed_code.sp
+	sed -e '$(DRAWN)' -e 's#\.\./cells/#$(CURDIR)/cells/#' benches/fixed_code.sp > $(CODEDIR)/fixed_code.sp
 	sed -i '/^\.control/i .param code=$(CODE)' $(CODEDIR)/fixed_code.sp
 	$(call SPICE_MODE,$(CODEDIR))
 	cd $(CODEDIR) && $(call SPICE_RUN,$(CODEDIR)) fixed_code.sp > fixed_code.log 2>&1

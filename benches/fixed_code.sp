@@ -25,12 +25,13 @@ RCB2 coil2 0 1g
 XCORE rfp rfn vrect vdda 0 ib1 ib2 en x1 x2 g1 g2 sn1 sn2
 + t10 t11 t12 t13 t20 t21 t22 t23 skip core
 VSKIP skip 0 0
-CW_RFP rfp 0 1p
-CW_RFN rfn 0 1p
-CW_X1 x1 0 100f
-CW_X2 x2 0 100f
-CW_G1 g1 0 50f
-CW_G2 g2 0 50f
+* the drawn core's wiring outside the power stage, as in the IP
+CW_RFP rfp 0 44f
+CW_RFN rfn 0 44f
+CW_X1 x1 0 40f
+CW_X2 x2 0 40f
+CW_G1 g1 0 97f
+CW_G2 g2 0 96f
 
 * sense latches as in the IP, strobed whenever the comparators run
 XSL1 g1 sn1 vdda 0 en late1 toggle1 sense_latch

@@ -21,13 +21,13 @@ RCB1 coil1 0 1g
 RCB2 coil2 0 1g
 
 XPS rfp rfn vrect 0 x1 x2 g1 g2 power_stage
-* same estimated wire loads as the whole IP
-CW_RFP rfp 0 1p
-CW_RFN rfn 0 1p
-CW_X1 x1 0 100f
-CW_X2 x2 0 100f
-CW_G1 g1 0 50f
-CW_G2 g2 0 50f
+* the drawn core's wiring outside the power stage, as in the whole IP
+CW_RFP rfp 0 44f
+CW_RFN rfn 0 44f
+CW_X1 x1 0 40f
+CW_X2 x2 0 40f
+CW_G1 g1 0 97f
+CW_G2 g2 0 96f
 
 VPIN vrect out 0
 VLOAD out load 0

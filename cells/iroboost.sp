@@ -15,13 +15,15 @@ XSL2 G2 SN2 VDDA VSS STROBE_EN LATE2 TOGGLE2 sense_latch
 XIO VDDA VSS CLK RSTN LATE1 TOGGLE1 LATE2 TOGGLE2
 + T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 DONE STROBE_EN cal_io
 
-* Estimated wire loads on the switching nets, until the core is drawn. The
-* coil terminals carry the MIM bottom plates (0.03 fF/um2 over 28,000 um2).
-CW_RFP RFP VSS 1p
-CW_RFN RFN VSS 1p
-CW_X1 X1 VSS 100f
-CW_X2 X2 VSS 100f
-CW_G1 G1 VSS 50f
-CW_G2 G2 VSS 50f
+* The power stage is simulated as extracted. These are the rest of the drawn
+* core's wiring on its switching nets: the links to the comparators and the
+* comparators' own nets, from the core's extraction less the power stage's
+* (signoff run signoff/core.toml on 8c4c855).
+CW_RFP RFP VSS 44f
+CW_RFN RFN VSS 44f
+CW_X1 X1 VSS 40f
+CW_X2 X2 VSS 40f
+CW_G1 G1 VSS 97f
+CW_G2 G2 VSS 96f
 
 .ends iroboost
