@@ -13,11 +13,12 @@ iroboost core: comparator 1 turning its pump off through the trimmed level
 * fall through VRECT. The first cycle falls at 1 mV/ns, which gives the
 * static turn-off level, the second at 10 mV/ns, the slope near the current
 * zero at tt. Both coil terminals sit at VSS, so the clamps stay off.
-.param t0=1600 cycle=400
+.param t0=1600 cycle=400 up=150 fall=212
 .csparam t0={t0*1e-9}
 .csparam cycle={cycle*1e-9}
 .csparam tstop={(t0 + 2*cycle)*1e-9}
 .csparam gmid={vrect/2}
+.csparam tfast={(t0 + cycle + fall)*1e-9}
 
 VVRECT vrect 0 {vrect}
 VVDDA vdda 0 {vrect}
@@ -50,7 +51,6 @@ RT23 t3s t23 1k
 VX2 x2s 0 PWL(0 {lo} 10n {lo} 12n {hi} 80n {hi} 96n {vrect - 0.06} 98n {lo} {cycle*1e-9} {lo})
 + r=0 td={t0*1e-9}
 * X1: up at 150 ns, held, down at the cycle's slope from 212 ns
-.param up=150 fall=212
 VX1 x1s 0 PWL(0 {lo} {up*1e-9} {lo} {(up + 2)*1e-9} {hi} {fall*1e-9} {hi}
 + {(fall + 160)*1e-9} {vrect - 0.06} {(fall + 162)*1e-9} {lo}
 + {cycle*1e-9} {lo} {(cycle + up)*1e-9} {lo} {(cycle + up + 2)*1e-9} {hi}
@@ -81,15 +81,16 @@ let set_delay_ns = 99
 * static level: X1 minus VRECT as G1 rises on the slow fall
 meas tran tg1 when v(g1)=$&gmid rise=1 from=$&t0
 meas tran lslow find v(over) at=tg1
-* the fast fall, a cycle later
-meas tran tg2 when v(g1)=$&gmid rise=2 from=$&t0
+* the fast fall, a cycle later: X1 through the static level into G1 rising
+meas tran tl when v(over)=$&lslow fall=1 from=$&tfast
+meas tran tg2 when v(g1)=$&gmid rise=1 from=$&tfast
 meas tran lfast find v(over) at=tg2
 * set: X1 through VRECT on its rise into G1 falling, second cycle
 meas tran tx when v(over)=0 rise=2 from=$&t0
 meas tran tgs when v(g1)=$&gmid fall=2 from=$&t0
 let off_level_mv = 1000*lslow
 let off_level_fast_mv = 1000*lfast
-let off_lag_ns = (lslow - lfast)/(0.01 - 0.001)
+let off_lag_ns = 1e9*(tg2 - tl)
 let set_delay_ns = 1e9*(tgs - tx)
 print off_level_mv off_level_fast_mv off_lag_ns set_delay_ns
 .endc
