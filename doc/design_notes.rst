@@ -1115,3 +1115,64 @@ present comparator, the calibrated IP's figures away from tt are not yet
 figures in the sense of the plan: they move with the step because the
 search and the operating mode turn small numerical differences into
 different outcomes.
+
+The comparators on the drawn core
+---------------------------------
+
+The core is drawn by ``layout/core.py`` (power stage by
+``layout/power_stage.py``, comparator by ``layout/comparator.py``). Both are
+DRC clean in Magic's full rules and the kit's KLayout deck and match their
+schematics in LVS (``signoff run signoff/core.toml`` on 7e297d7). The
+comparator is drawn from its own schematic as two device rows over one
+wiring channel, so every pin reaches its net through a column and a met3
+track. That costs the comparator's nodes 14 to 50 fF of wiring each, where
+their gates and junctions are 1 to 6 fF. The common-gate outputs (ONO, SNO,
+OFO) carry 14 to 18 fF, the set node S 33 fF, the state Q 51 fF and the
+enable ENI 98 fF.
+
+With both comparators extracted, the IP falls into a low mode at the
+handover. We ran the fixed-code bench at tt, 1.0 V and code 8 (signoff sim,
+the extracted core in a scratch configuration) and read the comparator's
+nodes from copies of its deck:
+
+=========================================== ================= ==============
+run                                         VRECT, PCE        note
+=========================================== ================= ==============
+schematic comparators                       1.399 V, 69.2%
+extracted, first channel layout             0.597 V, 25.5%    attempt 1
+extracted, slow nodes kept in one row       0.602 V, 24.4%    attempt 2
+the same, its wiring scaled to 25%          0.621 V, 23.8%
+the same, without the comparators' wiring   1.378 V, 67.8%
+extracted, supply pins strapped to taps     0.600 V, 24.1%    attempt 3
+=========================================== ================= ==============
+
+The first five runs have the power stage as schematic with the estimated
+wire loads of that time, and the last has the whole core extracted. After
+the handover every step of the comparator runs three to five times
+slower than on the schematic. ONO rises 3.8 ns after X1 crosses VRECT
+(0.5 ns on the schematic), SNO and OFO fall 8.6 and 10.6 ns after X1 falls
+below it (3 ns), and each gate of the reset path takes about 2.5 ns, so G1
+rises 27 ns after X1 falls below VRECT and the next set is missed. VRECT
+then falls from the start-up mode's 1.03 V to 0.60 V, where the logic is
+slower still. Keeping only the wiring of the arm and set nets, or only that
+of the blanking nets, left 1.31 V and 1.17 V. Leaving out the wiring of IB,
+the common-gate outputs, the ladder, the enable path or the starved delays
+did not restore the IP on its own, so no single net is the cause. Doubling
+the branch currents, with wider inputs, shorter ladder segments and a
+smaller blanking capacitor, broke the schematic itself (0.62 V), and was
+not kept. The core bench (``benches/core.sp``) shows the same on the core
+alone (``signoff run signoff/core.toml`` on 5b5ec30, and its deck by hand on
+the schematic): comparator 1 opens 7.3 ns after X1 falls through its static
+level on the schematic and 16.6 ns after on the extracted core, where that
+level at code 8 reads -4.3 mV against +28.4 mV, so the trimmed branch never
+acts before X1 is below VRECT. Its set takes 9.2 ns against 3.2 ns.
+
+So the IP simulates the drawn power stage, merged back into its six devices
+by ``tools/merge_fingers.py``, with the comparators as schematic and the rest
+of the drawn core's wiring on the switching nets (the links and the
+comparators' own nets on X, G, RFP and RFN, read from the core's extraction
+less the power stage's). The comparator needs a drawing with local wiring
+on its slow nodes, gates sized for the loads that such a drawing leaves, or
+both, before the whole core can be simulated as drawn (comparator_drawn).
+The power stage costs 1.1 points under ideal timing at tt (82.2% against
+83.3% on its schematic, stage bench).

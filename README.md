@@ -2,7 +2,7 @@
 
 iroboost is a 13.56 MHz single-stage voltage-boosting active rectifier for
 SKY130, the AC-DC front end of an inductively powered neural implant. From a
-1 V coil amplitude it delivers about 1.36 V DC into 3 kOhm at typical. It has
+1 V coil amplitude it delivers about 1.56 V DC into 3 kOhm at typical. It has
 no supply of its own: the comparators, bias, power-on reset, limiter and
 calibration logic all run from the rectified output, and the comparators are
 trimmed by a short calibration after every power-up.
@@ -38,40 +38,58 @@ start-up.
 
 ## Results
 
-All figures are schematic transistor-level figures with the calibration logic
-co-simulated in ngspice through d_cosim; no layout is drawn yet. They come
-from `signoff run signoff/iroboost.toml` on 06bb672, with the present
-comparator and sense latch in the IP and the rectifier deck at a 0.25 ns
-maximum step. At the former 0.5 ns the tt run ended at codes 7 and 7 with
-1.56 V and 74.7%; from 0.25 ns down it ends at codes 10 and 10 with
-1.36 V and 66.5%. fast_hot, two of the five mismatch samples and the EMF
-steps still move between 0.25 and 0.1 ns, though no row changes its status
-(`doc/design_notes.rst`, reproducibility under signoff).
+The figures come from `signoff run signoff/iroboost.toml` on 7e297d7,
+transistor level with the calibration logic co-simulated in ngspice through
+d_cosim. The power stage is simulated as drawn and extracted (capacitance
+only), and the comparators, bias, POR, limiter, sense latches and logic
+interface as schematic, with the drawn core's wiring outside the power stage
+added to its switching nets. The comparators on the drawn core do not work
+yet (see The core below). The last column gives the all-schematic figures
+of the run on 06bb672 (tt / slow_cold / fast_hot), the table of the issue
+before this one. Both use the rectifier deck's 0.25 ns maximum step.
 
-| figure | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.36 | 1.33 | 1.54 | met on the schematic |
-| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 66.5 | 65.5 | 61.7 | met on the schematic |
-| power stage under ideal gate timing, 1.0 V, 3 kOhm (%) | at least 70 at slow_cold | 83.3 | 72.6 | 87.0 | met |
-| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.64 | met |
-| PCE at 1.1 V, 6 kOhm, fast_hot (%) | 55, stretch | | | 52.9 | not met |
-| reverse charge at the corner's own amplitude (%) | at most 5 | 15.4 | 1.75 | 7.2 | not met at tt and fast_hot |
-| reverse charge, five mismatch samples at tt (%) | at most 5 | 8.3 to 16.1 | | | not met |
-| VRECT of the five mismatch samples at tt (V) | at least 1.2 | 0.88 to 1.46 | | | not met |
-| cycles from reset release to DONE | at most 150 | 43 | never | 47 | not met at slow_cold |
-| cycles from reset release to VRECT settled | at most 150 | 17 | 1 | 53 | met |
-| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 43.0 | | | met |
-| X above VRECT at turn-on (V) | at most 0.3 | 0.68 | 0.55 | 0.59 | not met |
-| largest voltage on a power device from reset release (V) | at most 1.95 | 2.11 | 1.48 | 2.12 | not met at tt and fast_hot |
-| lowest coil terminal (V) | at least -0.25 | -0.07 | -0.07 | -0.14 | met |
-| skip level, and with DONE low (V) | 1.60 to 1.72, 1.30 to 1.45 | 1.67, 1.38 | 1.68, 1.41 | 1.67, 1.36 | met |
-| calibration logic testbench failures | 0 | 0 | | | met |
-| logic flow violations, worst slack (ns) | 0, at least 0 | 0, 0.11 | | | met |
+| figure | limit | tt | slow_cold | fast_hot | status | schematic core, 06bb672 |
+|---|---|---|---|---|---|---|
+| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.56 | 1.34 | 1.64 | met | 1.36 / 1.33 / 1.54 |
+| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.1 | 64.9 | 72.4 | met | 66.5 / 65.5 / 61.7 |
+| trim codes found at 1.0 V | | 7, 7 | 3, 3 | 7, 7 | | 10, 10 at tt |
+| power stage under ideal gate timing, 1.0 V, 3 kOhm (%) | at least 70 at slow_cold | 82.2 | 71.4 | 85.9 | met | 83.3 / 72.6 / 87.0 |
+| VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.56 | met | 1.64 |
+| PCE at 1.1 V, 6 kOhm, fast_hot (%) | 55, stretch | | | 47.1 | not met | 52.9 |
+| reverse charge at the corner's own amplitude (%) | at most 5 | 5.2 | 1.0 | 8.0 | not met at tt and fast_hot | 15.4 / 1.75 / 7.2 |
+| reverse charge, five mismatch samples at tt (%) | at most 5 | 5.8 to 12.9 | | | not met | 8.3 to 16.1 |
+| VRECT of the five mismatch samples at tt (V) | at least 1.2 | 1.06 to 1.52 | | | not met | 0.88 to 1.46 |
+| cycles from reset release to DONE | at most 150 | 48 | never | 45 | not met at slow_cold | 43 / never / 47 |
+| cycles from reset release to VRECT settled | at most 150 | 43 | 0 | 27 | met | 17 / 1 / 53 |
+| VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 56.7 | | | met | 43.0 |
+| X above VRECT at turn-on (V) | at most 0.3 | 0.30 | 0.26 | 0.53 | not met at fast_hot | 0.68 / 0.55 / 0.59 |
+| largest voltage on a power device from reset release (V) | at most 1.95 | 2.12 | 1.12 | 2.16 | not met at tt and fast_hot | 2.11 / 1.48 / 2.12 |
+| lowest coil terminal (V) | at least -0.25 | -0.06 | -0.06 | -0.07 | met | -0.07 / -0.07 / -0.14 |
+| skip level, and with DONE low (V) | 1.60 to 1.72, 1.30 to 1.45 | 1.67, 1.38 | 1.68, 1.41 | 1.67, 1.36 | met | 1.67, 1.38 / 1.68, 1.41 / 1.67, 1.36 |
+| calibration logic testbench failures | 0 | 0 | | | met | 0 |
+| logic flow violations, worst slack (ns) | 0, at least 0 | 0, 0.11 | | | met | 0, 0.11 |
+
+Where the two runs differ by more than 2 points of PCE or 20 mV of VRECT,
+the search decides it. At tt it ends at codes 7 and 7 with the drawn power
+stage and at 10 and 10 on the schematic, which is worth about 0.2 V and
+7.6 points; the drawn stage itself costs 1.1 points under ideal timing
+(82.2% against 83.3%). The same search ended at 7 and 7 on the schematic at
+the former 0.5 ns step, with 1.56 V and 74.7%, so at tt the two runs sit on
+either side of the code boundary that `doc/design_notes.rst` (reproducibility
+under signoff) describes. fast_hot at 1.0 V read 61.7% on the schematic,
+the lowest of five runs at different steps (the others 68.9 to 72.3%); the
+drawn stage's 72.4% lies at the top of that spread. At 6 kOhm and 1.1 V
+the search ends at codes 11 and 12 against 7 and 11 on the schematic, with
+29% of reverse charge, and VRECT stays 0.08 V lower. The mismatch samples
+and the slow_cold figures at 0.9 V move with the codes in the same way.
+The VDDA current is 13.7 uA higher. About half of that is gate charge: the
+gate nets now carry 0.14 pF of drawn wiring against the estimated 50 fF,
+and VRECT is 0.2 V higher.
 
 The tt and slow_cold columns of the reverse charge, overshoot and device
 voltage are at each corner's own amplitude (tt 1.0 V, slow_cold 0.9 V,
-fast_hot 1.1 V). At tt the IP stands 16.8 points of PCE under the stage
-under ideal timing: 7.8 points are the present comparator's turn-on and
+fast_hot 1.1 V). On 06bb672 the IP stood 16.8 points of PCE under the stage
+under ideal timing at tt: 7.8 points were the present comparator's turn-on and
 turn-off timing at its best code, 1.8 points its current above ideal gate
 drive, and 8.8 points the search ending three codes late, because the
 sense latch reads LATE only 4.5 to 5 ns after the current zero; the
@@ -109,11 +127,41 @@ measured, because the model is not built. Every row that is not met, and
 every part of the specification not built yet, is listed in
 `signoff/pending` with its reason and best figure.
 
+## The core
+
+![core layout](doc/core_layout.png)
+
+The drawn core is the power stage and both comparators with their trim
+ladders, 619.6 x 328.8 um (0.204 mm2). `make gds` draws it with
+`layout/core.py` in gdstk. The bias, POR, limiter, sense latches and logic
+interface stay schematic.
+
+| block | drawn by | size (um) | notes |
+|---|---|---|---|
+| power_stage | `layout/power_stage.py` | 344.4 x 201.7 | mirror symmetric about the axis; clamps in deep n-well with a VRECT ring; VSS guard ring around the devices; the two MIM capacitors on top |
+| comparator | `layout/comparator.py` | 307.1 x 89.3 | drawn from its schematic; the four common-gate branches split in common centroid with a dummy at each end; the ladder beside its branch |
+| core | `layout/core.py` | 619.6 x 328.8 | comparator 1 left of the axis and comparator 2 its mirror image, under the power stage, both drivers towards the gate pins |
+
+`signoff run signoff/core.toml` on 5b5ec30 passes DRC in Magic's full rules
+and the kit's KLayout deck and LVS for all three cells, extracts them with
+capacitance only, catches the planted open pump gate, and ends SIGNOFF OPEN
+on its own row: comparator 1 on the extracted core opens 16.6 ns after X1
+falls through its static level at 10 mV/ns, against 2 ns (7.3 ns on the
+schematic core). The comparator's slow nodes carry 14 to 50 fF of wiring in
+this drawing, and with both comparators extracted the IP falls into a low
+mode at the handover (0.60 V at tt and code 8 in three drawings), so the
+rectifier benches take the drawn power stage only (`doc/design_notes.rst`,
+the comparators on the drawn core). `make layout` extracts the power stage
+and merges its 384 fingers back into the schematic's six devices
+(`tools/merge_fingers.py`), which keeps the rectifier runs as fast as on the
+schematic; the bench fails when that netlist is missing.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which is installed on the
-machine and required: `signoff run signoff/iroboost.toml` runs every bench
-at every corner and holds each figure to the specification's limits. Only a
+machine and required. `signoff run signoff/iroboost.toml` runs every bench
+at every corner and holds each figure to the specification's limits, and
+`signoff run signoff/core.toml` checks the drawn core. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`.
 
@@ -130,12 +178,15 @@ PATH=$PWD/build/venv/bin:$PATH make test
 
 `tools/install.sh` installs `make` from Debian and the Python packages of
 `requirements.txt` (numpy, scipy, matplotlib, gdstk and pytest) into
-`build/venv`. `make test` builds the logic from source, runs
-`signoff run signoff/iroboost.toml` whole, prints `signoff/pending` and runs
-the pytest tests.
+`build/venv`. `make test` builds the logic and the layout from source, runs
+`signoff run signoff/core.toml` and `signoff run signoff/iroboost.toml`
+whole, prints `signoff/pending` and runs the pytest tests.
 
 | target | what it does |
 |---|---|
+| `make gds` | draws the core into build/layout (core.gds, power_stage.gds, comparator.gds) |
+| `make layout` | `make gds`, then extracts the power stage and merges its fingers into build/extracted/power_stage.merged.spice |
+| `make core` | `make layout`, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the core bench on the extracted core and the planted layout fault |
 | `make typ` | one run of the whole rectifier at tt, 1.0 V and 3 kOhm, printing VRECT, PCE and VCR; it fails only when the run fails |
 | `make code CODE=8` | the core at one held trim code at tt, printing VRECT, PCE, reverse charge, overshoot and VDDA current |
 | `make sweep` | the core at each trim code 0 to 15 at tt (1.0 V), slow_cold (1.0 V) and fast_hot (1.1 V) through `signoff sim`, eight runs at a time, printing turn-off time from the current zero, LATE, the delay from X's crossing to the gate, reverse charge and PCE, and whether LATE flips within one code of the least reverse charge; it draws `doc/fixed_code_sweep.png` and exits non-zero when the flip misses at a corner, as it does at tt and slow_cold on this tree (21 minutes with `--jobs 6` and two other runs on the 8 cores) |
@@ -147,8 +198,9 @@ the pytest tests.
 | `make flow` | the stock OpenROAD flow on the logic, printing violations, slack and power |
 | `make test` | what CI runs |
 
-`make core`, `make model` and `make datasheet` are not built yet; they are
-listed in `signoff/pending`.
+`make model` and `make datasheet` are not built yet; they are listed in
+`signoff/pending`. `make typ` and `make code` simulate the drawn power stage,
+as signoff does. `layout/plot.py` redraws `doc/core_layout.png`.
 
 ## Run times
 
@@ -181,9 +233,10 @@ fixed-code core run about 2 minutes.
 |---|---|
 | cells/ | one subcircuit a file: power_stage, comparator, core, bias, por, limiter, sense_latch, cal_io, iroboost; the next comparator's gate_driver, turn_off and late_latch, and pump_comparator, which joins the first two |
 | rtl/ | iroboost_cal.sv, its testbench and the d_cosim smoke deck |
-| benches/ | the ngspice decks (rectifier, stage, fixed_code, comparator, driver, turn_on, turn_off, late_latch, bias, por, limiter) and the rectifier's measurement script |
+| benches/ | the ngspice decks (rectifier, stage, fixed_code, core, comparator, driver, turn_on, turn_off, late_latch, bias, por, limiter) and the rectifier's measurement script |
+| layout/ | the gdstk scripts of the core: devices.py (the kit devices it uses), power_stage.py, comparator.py, core.py, and plot.py for the layout picture |
 | flow/ | the OpenROAD configuration and script for the logic |
-| tools/ | gm/ID and delay table generators with their tables, and the held-code sweep script |
-| signoff/ | iroboost.toml, the locked limits and the pending list |
+| tools/ | gm/ID and delay table generators with their tables, the held-code sweep script, and merge_fingers.py for the extracted power stage |
+| signoff/ | iroboost.toml, core.toml, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ and tests/faults/ |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the plots (core layout, held-code sweep) |
