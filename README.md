@@ -215,11 +215,16 @@ compatibility mode that `signoff sim` uses; a plain `ngspice -b` run of the
 same deck (a hand run at 0.25 ns) gives codes 7 and 7, 1.572 V and 75.0%, because the kit's
 multi-finger devices differ by a few percent between the two modes
 (`doc/design_notes.rst`, reproducibility under signoff). `signoff run
-signoff/iroboost.toml` on 06bb672 took about 24 minutes on 8 cores, 23.0
-of them in its spec check. `.ci/run` in a fresh clone of d3782a4, with an
-empty HOME, installs included, took 25.3 minutes on 8 cores, alone on the
-machine, ended SIGNOFF OPEN with 14 pytest tests passed, and gave the same
-figures. The same work took 24.6 minutes on 5b64304 and 33.1 minutes on
+signoff/iroboost.toml` on 7e297d7 took 19.6 minutes on 8 cores, and
+`signoff run signoff/core.toml` about 4 minutes, most of it the core bench
+on the extracted core. `.ci/run` in a fresh clone of 27ca46b, with an empty
+HOME, installs and the layout included, took 24.7 minutes on 8 cores, alone
+on the machine, ended SIGNOFF OPEN for both configurations with 14 pytest
+tests passed, and gave the same figures as the run on 7e297d7. The
+extracted power stage runs at about the schematic's speed because its
+fingers are merged back into six devices; the core bench on the whole
+extracted core took about 3.5 minutes, and about 1 minute on the schematic
+core (hand run). Earlier, `.ci/run` on d3782a4 took 25.3 minutes. The same work took 24.6 minutes on 5b64304 and 33.1 minutes on
 e7e176c, both alone on the machine, with each simulation about 30% slower
 in the second; d3782a4 no longer runs the five mismatch samples twice (once
 for qrev_mismatch and again for samples_settle), and its run was at about
