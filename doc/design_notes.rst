@@ -1176,3 +1176,26 @@ on its slow nodes, gates sized for the loads that such a drawing leaves, or
 both, before the whole core can be simulated as drawn (comparator_drawn).
 The power stage costs 1.1 points under ideal timing at tt (82.2% against
 83.3% on its schematic, stage bench).
+
+With the drawn power stage we ran the 1.0 V points again from copies of the
+decks of the run on 7e297d7, once at half the step (0.125 ns, signoff's
+mode) and once in plain ngspice at the deck's 0.25 ns:
+
+========== ============================ ============================ ============================
+corner     0.25 ns, signoff's mode      0.125 ns, signoff's mode     0.25 ns, plain ngspice
+========== ============================ ============================ ============================
+tt         7, 7: 1.561 V, 74.1%, 5.2%   7, 7: 1.561 V, 74.1%, 5.3%   7, 7: 1.569 V, 74.4%, 6.7%
+slow_cold  3, 3: 1.345 V, 64.9%, 15.8%  3, 3: 1.348 V, 65.5%, 12.8%  3, 3: 1.333 V, 65.0%, 16.2%
+fast_hot   7, 7: 1.638 V, 72.4%, 5.7%   7, 9: 1.565 V, 70.7%, 6.2%   7, 8: 1.629 V, 69.2%, 8.0%
+========== ============================ ============================ ============================
+
+tt and slow_cold now keep their codes and their PCE within 0.6 points both
+ways, and tt no longer ends three codes apart between the two modes. fast_hot
+still moves one of its codes by two steps at half the step, so the
+calibrated figures there are not yet converged (step_convergence), though
+vrect_min and pce_min hold with at least 4.9 points of margin in all nine
+runs. In the last two cycles of the fast_hot run at its own 1.1 V, X1 rises
+0.53 V and X2 0.39 V above VRECT at turn-on, and X1 stands 2.16 V above RFN,
+so the two half-cycles still differ (codes 7 and 9) and the overshoot and
+device-voltage rows stay listed.
+

@@ -80,11 +80,13 @@ under signoff) describes. fast_hot at 1.0 V read 61.7% on the schematic,
 the lowest of five runs at different steps (the others 68.9 to 72.3%); the
 drawn stage's 72.4% lies at the top of that spread. At 6 kOhm and 1.1 V
 the search ends at codes 11 and 12 against 7 and 11 on the schematic, with
-29% of reverse charge, and VRECT stays 0.08 V lower. The mismatch samples
-and the slow_cold figures at 0.9 V move with the codes in the same way.
-The VDDA current is 13.7 uA higher. About half of that is gate charge: the
-gate nets now carry 0.14 pF of drawn wiring against the estimated 50 fF,
-and VRECT is 0.2 V higher.
+29% of reverse charge, and VRECT stays 0.08 V lower. Every mismatch
+sample ends at other codes than on the schematic (sample 4 at 7 and 7
+against 13 and 7, sample 1 at 4 and 6 against 10 and 2), and slow_cold at
+0.9 V never finishes its calibration in either run. The VDDA current is
+13.7 uA higher. By hand (C V f for both gate nets) about half of that is
+gate charge: the gate nets now carry 0.14 pF of drawn wiring against the
+estimated 50 fF, and VRECT is 0.2 V higher.
 
 The tt and slow_cold columns of the reverse charge, overshoot and device
 voltage are at each corner's own amplitude (tt 1.0 V, slow_cold 0.9 V,
