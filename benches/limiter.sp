@@ -1,4 +1,4 @@
-pulse-skip detector and shunt limiter on a slow VRECT ramp, a fast step, an EMF step, a start-up ramp and a ramp before DONE
+pulse-skip detector and shunt limiter on a slow VRECT ramp, a fast step, an EMF step, a start-up ramp, a ramp before DONE and held shunt currents
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/limiter.sp
 
@@ -37,9 +37,39 @@ CEMFS skipemf 0 20f
 * The store starts just under the skip level and droops only a few mV before the step.
 .ic v(vemf)=1.60
 
+* held shunt currents
+* Each feed ramps in 2 us and holds, into the store and the 6 kOhm load of the VRECT bound,
+* with the limiter placed as in the top level. The shunt carries the feed less about 0.3 mA.
+IH1 0 vh1 PWL(0 0 2u 0.5m)
+CH1 vh1 0 500p
+RH1 vh1 0 6k
+XH1 vh1 0 vh1 skiph1 limiter
+CHS1 skiph1 0 10f
+IH2 0 vh2 PWL(0 0 2u 1m)
+CH2 vh2 0 500p
+RH2 vh2 0 6k
+XH2 vh2 0 vh2 skiph2 limiter
+CHS2 skiph2 0 10f
+IH3 0 vh3 PWL(0 0 2u 2m)
+CH3 vh3 0 500p
+RH3 vh3 0 6k
+XH3 vh3 0 vh3 skiph3 limiter
+CHS3 skiph3 0 10f
+IH4 0 vh4 PWL(0 0 2u 3m)
+CH4 vh4 0 500p
+RH4 vh4 0 6k
+XH4 vh4 0 vh4 skiph4 limiter
+CHS4 skiph4 0 10f
+IH5 0 vh5 PWL(0 0 2u 5m)
+CH5 vh5 0 500p
+RH5 vh5 0 6k
+XH5 vh5 0 vh5 skiph5 limiter
+CHS5 skiph5 0 10f
+
 .control
 set num_threads=1
 save v(vrect) v(skip) v(half) i(VSUP) v(vstep) v(skipstep) v(halfstep) v(vemf) v(vlow) v(skiplow) v(vcal) v(skipcal) v(halfcal)
+save v(vh1) v(vh2) v(vh3) v(vh4) v(vh5)
 save @m.xlim.xsh.msky130_fd_pr__nfet_01v8[id] @m.xlim.xsh.msky130_fd_pr__nfet_01v8[ibd] @m.xlim.xsh.msky130_fd_pr__nfet_01v8[igidl]
 tran 1n 40u
 
@@ -53,6 +83,12 @@ let step_vmax = 9
 let skip_low_v = 9
 let shunt_leak_ua = 99
 let skip_cal_v = 9
+let ring_mv = 99
+let ring1 = 1
+let ring2 = 1
+let ring3 = 1
+let ring4 = 1
+let ring5 = 1
 
 * The shunt is read as the whole block's current, about 1 uA of it quiescent
 let iblock = -i(VSUP)
@@ -66,6 +102,13 @@ meas tran ileak find ishunt when v(vrect)=1.45 rise=1
 meas tran vskipcal find v(vcal) when v(skipcal)=v(halfcal) rise=1
 meas tran tset when v(skipstep)=v(halfstep) rise=1
 meas tran tclr when v(skipstep)=v(halfstep) fall=1
+
+* ring of each held case over the last 4 us
+meas tran ring1 pp v(vh1) from=36u to=40u
+meas tran ring2 pp v(vh2) from=36u to=40u
+meas tran ring3 pp v(vh3) from=36u to=40u
+meas tran ring4 pp v(vh4) from=36u to=40u
+meas tran ring5 pp v(vh5) from=36u to=40u
 if length(von) eq 1
   let skip_on_v = von
 end
@@ -94,6 +137,13 @@ if length(ileak) eq 1
   let shunt_leak_ua = ileak*1e6
 end
 let step_vmax = vecmax(v(vemf))
+compose rings values ring1 ring2 ring3 ring4 ring5
+let ring_mv = vecmax(rings)*1e3
+let ring_0p5ma_mv = ring1*1e3
+let ring_1ma_mv = ring2*1e3
+let ring_2ma_mv = ring3*1e3
+let ring_3ma_mv = ring4*1e3
+let ring_5ma_mv = ring5*1e3
 * SKIP must stay low from the POR's lowest release level (0.8 V) to 1.2 V. Below that the
 * comparators hold the start-up gate mode and ignore it.
 let skip_low_v = vecmax(v(skiplow)*(v(vlow) gt 0.8)*(v(vlow) lt 1.2))
@@ -107,5 +157,6 @@ let lim_ma_1v8 = vecmax(iblock*(v(vrect) le 1.8)*rising)*1e3
 let vrect_max = vecmax(v(vrect))
 
 print skip_on_v skip_off_v skip_hyst_mv shunt_10ua_v shunt_gap_mv iq_ua lim_ma_1v8 vrect_max skip_delay_ns skip_release_ns step_vmax shunt_leak_ua skip_low_v skip_cal_v
+print ring_mv ring_0p5ma_mv ring_1ma_mv ring_2ma_mv ring_3ma_mv ring_5ma_mv
 .endc
 .end
