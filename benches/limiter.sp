@@ -40,31 +40,18 @@ CEMFS skipemf 0 20f
 * held shunt currents
 * Each feed ramps in 2 us and holds, into the store and the 6 kOhm load of the VRECT bound,
 * with the limiter placed as in the top level. The shunt carries the feed less about 0.3 mA.
-IH1 0 vh1 PWL(0 0 2u 0.5m)
-CH1 vh1 0 500p
-RH1 vh1 0 6k
-XH1 vh1 0 vh1 skiph1 limiter
-CHS1 skiph1 0 10f
-IH2 0 vh2 PWL(0 0 2u 1m)
-CH2 vh2 0 500p
-RH2 vh2 0 6k
-XH2 vh2 0 vh2 skiph2 limiter
-CHS2 skiph2 0 10f
-IH3 0 vh3 PWL(0 0 2u 2m)
-CH3 vh3 0 500p
-RH3 vh3 0 6k
-XH3 vh3 0 vh3 skiph3 limiter
-CHS3 skiph3 0 10f
-IH4 0 vh4 PWL(0 0 2u 3m)
-CH4 vh4 0 500p
-RH4 vh4 0 6k
-XH4 vh4 0 vh4 skiph4 limiter
-CHS4 skiph4 0 10f
-IH5 0 vh5 PWL(0 0 2u 5m)
-CH5 vh5 0 500p
-RH5 vh5 0 6k
-XH5 vh5 0 vh5 skiph5 limiter
-CHS5 skiph5 0 10f
+.subckt held VH ifeed=1m
+IH 0 VH PWL(0 0 2u {ifeed})
+CH VH 0 500p
+RH VH 0 6k
+XL VH 0 VH SKIPH limiter
+CS SKIPH 0 10f
+.ends held
+XH1 vh1 held ifeed=0.5m
+XH2 vh2 held ifeed=1m
+XH3 vh3 held ifeed=2m
+XH4 vh4 held ifeed=3m
+XH5 vh5 held ifeed=5m
 
 .control
 set num_threads=1
