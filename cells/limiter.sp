@@ -142,13 +142,9 @@ XHD F DH VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps
 XFD F F VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * tail boost
-* XBPA and XBPB are two copies of M3, on while SKIP is high, and XBT mirrors NB 16 times,
-* about 3.4 uA at tt. The mirrors to the shunt are short (about 1 to 1300 at 5 mA), so the tail
-* needs this much to reach 5 mA, and no more, because it counts in the block's current at the
-* shunt onset.
+* XBPA is one copy of M3, on while SKIP is high, and XBT mirrors NB 16 times, about 1.7 uA
 XBS BS SKIPB VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XBPA NB PG BS VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XBPB NB PG BS VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * a few nA at all times
 XBPK NB PG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XBN NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -158,21 +154,15 @@ XBN NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.
 XBT TH NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * shunt
-* The store sets the loop's crossover, about 5 to 19 MHz over the shunt's range, while F and G
-* carry only about 1/1300 and 1/180 of the shunt current. The gates on F and G are kept small
-* so that their poles stay above the crossover.
-* 9.5 times XFD, long against its leakage at fast_hot, where F sits a few tens of mV under VRECT
-XP G F VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 19 times XFD, long against its leakage at fast_hot, where F sits a few tens of mV under VRECT
+XP G F VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * takes the leakage of XP
 XRG G VSS VSS sky130_fd_pr__res_high_po_0p35 l=500
-* XMD and XSH are a 1 to 200 mirror in W/L, so G is a diode node that follows XP within a few
-* ns. XMD is long rather than XSH wide, to keep the gate on G small.
-XMD G G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* standard Vt for pA of leakage; G reaches about 1.2 V at 5 mA
-XSH VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=1 as=6.09 ad=6.09 ps=42.58 pd=42.58
-
-* estimated wiring on the loop's microamp nodes, until the block is drawn
-CWF F VSS 5f
-CWG G VSS 10f
+* XMD and XSH are a 1 to 200 mirror, so G is a diode node. F and G carry only a small part of
+* the shunt current, so up to a few mA their poles sit near the crossover that the store sets,
+* and the loop rings at tt and slow_cold.
+XMD G G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* standard Vt for pA of leakage, wider and shorter for the mirror ratio
+XSH VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=1 as=24.36 ad=24.36 ps=168.58 pd=168.58
 
 .ends limiter

@@ -652,17 +652,14 @@ mirror with 0.2 pF on its input, could not follow that and swung VRECT
 between about 1.2 and 4.3 V (``signoff sim`` limiter, every corner). Its
 gate is now the diode of a 1 to 200 mirror fed by a current-mode driver,
 the T2 tap is compensated like T1, and the shunt amplifier's tail is raised
-while SKIP is high. With the loop sized for moderate currents (next note),
-the step settles at 1.89 to 1.90 V and peaks at 2.34 to 2.37 V, because
-the tail is raised only once SKIP rises, 35 to 39 ns after T2 crosses REF,
-and the shunt reaches 1 mA 54 to 56 ns after that crossing (``signoff sim``
-limiter on 80d7e0b, each corner, and the same case in plain ngspice in
-signoff's mode for the times). A capacitor from VRECT that kicked the tail
-with the edge held the peak to 1.85 V, but it also biased the tail during
-start-up, before the reference was up, and the shunt then held the whole
-IP at 0.83 V at tt (``signoff sim`` rectifier, tt, 1.0 V), so it was
-removed. The shunt device alone leaks 0.002 to 0.02 nA at 1.45 V, far
-inside the plan's 0.5 uA.
+while SKIP is high. The step then settles at 1.80 to 1.81 V but still peaks
+at 2.25 to 2.30 V, because the shunt reaches 1 mA only 38 to 54 ns after T2
+crosses REF (same runs). A capacitor
+from VRECT that kicked the tail with the edge held the peak to 1.85 V, but
+it also biased the tail during start-up, before the reference was up, and
+the shunt then held the whole IP at 0.83 V at tt (``signoff sim``
+rectifier, tt, 1.0 V), so it was removed. The shunt device alone leaks
+0.002 to 0.08 nA at 1.45 V, far inside the plan's 0.5 uA.
 
 Shunt loop at moderate current
 ------------------------------
@@ -670,57 +667,65 @@ Shunt loop at moderate current
 The shunt is a feedback loop through the tap T2, the shunt pair, the mirror
 nodes F and G, the shunt device and the store. The limiter bench holds it
 with 0.5, 1, 2, 3 and 5 mA fed into 500 pF and 6 kOhm (row shunt_ring).
-The first sizing rang there by 21 and 35 mV at tt with 0.5 and 1 mA fed,
-and by 39 to 81 mV at slow_cold from 0.5 to 3 mA fed, at 8 to 23 MHz, while
-fast_hot and 5 mA were quiet (``signoff sim`` limiter on 41c49e5, each
-corner). A copy at a tenth of the step, run to 20 us in plain ngspice in
-signoff's mode, gave the same ring within 2.3%.
+It rings there by 21 and 35 mV at tt with 0.5 and 1 mA fed, and by 39 to
+81 mV at slow_cold from 0.5 to 3 mA fed, at 8 to 23 MHz, while fast_hot
+and 5 mA are quiet (``signoff sim`` limiter on 41c49e5, each corner). A
+copy at a tenth of the step, run to 20 us in plain ngspice in signoff's
+mode, gave the same ring within 2.3%.
 
-The store sets the loop's crossover, at 12 to 35 MHz. F and G carried only
-about 1/4000 and 1/1000 of the shunt current at 1 mA, and XRG took most of
-XP's current, so G was a 500 kOhm node with about 0.1 pF on it. Their
-poles, 14 to 24 MHz at 1 mA, sat at the crossover, and the phase margin,
-without wiring on F and G, was -39 to +44 degrees from 0.5 to 5 mA fed.
+The store sets the loop's crossover, at 12 to 35 MHz. F and G carry only
+about 1/4000 and 1/1000 of the shunt current at 1 mA, and XRG takes most
+of XP's current, so G is a 500 kOhm node with about 0.1 pF on it. Their
+poles, 14 to 24 MHz at 1 mA, sit at the crossover, and the phase margin is
+-39 to +44 degrees from 0.5 to 5 mA fed.
 
-We now keep the gates on F and G small: XP is 4/0.7 instead of 8/0.7, XSH
-21/0.15 instead of 84/0.15 and XMD 0.42/0.6 instead of 0.42/0.15, which
-keeps the mirror near 1 to 200 in W/L. The shorter chain needs twice the
-boosted tail to reach 5 mA. F and G carry 5 and 10 fF of estimated wiring.
-The phase margin is then 51 to 83 degrees from 0.5 to 5 mA fed at the
-three corners, with the crossover at 9 to 19 MHz, and 44 degrees at
-0.35 mA at slow_cold. The ring reads under 0.001 mV, and the other limiter
-rows hold at every corner, shunt_gap at 95 to 104 mV against 92 to 99 mV
-(``signoff sim`` limiter on 80d7e0b, each corner).
+One resizing was committed and left out (80d7e0b). It kept the gates on F
+and G small, with XP at 4/0.7, XSH at 21/0.15 and XMD at 0.42/0.6, gave
+the shorter chain twice the boosted tail so that it still reached 5 mA,
+and put 5 and 10 fF of estimated wiring on F and G. The phase margin was
+then 51 to 83 degrees from 0.5 to 5 mA fed at the three corners, the ring
+read under 0.001 mV, and the other limiter rows held, at the cost of a
+softer shunt: the EMF step peaked 0.07 to 0.09 V higher, at 2.34 to
+2.37 V (``signoff sim`` limiter on 80d7e0b). In the whole IP, however,
+slow_cold at 1.0 V fell to 0.72 V and 35.7% and never finished its
+calibration in 2 of 7 runs of that deck with reltol from 0.8e-3 to 1.2e-3,
+the sign-off run of a clean clone of 457470d among them, against none of 7
+with the first sizing. At fast_hot and 1.0 V it gave 1.616 V and 70.1%
+against 1.638 V and 72.4% at the same codes, and a variant without the
+second boost copy ended there at codes 3 and 5 with 42.6% at reltol
+0.9e-3.
 
-The cost is stiffness, because the boosted tail is nearly used up at 5 mA.
-The EMF step peaks 0.07 to 0.09 V higher and the limiter draws 1.0 to
-1.2 mA at 1.8 V on the slow ramp instead of 3.3 to 5.8 mA (same runs), and
-the step settles at 1.89 to 1.90 V instead of 1.81 to 1.82 V (the same case
-in plain ngspice in signoff's mode). Three other fixes were tried on the
-same cases and not kept. Degenerating the shunt pair, with resistors in the
-ratio of its branch currents at the onset, gave 61 degrees or more with the
-mirrors resized too, but the onset then moved by corner, from 130 mV above
-the skip level at slow_cold to 62 mV at fast_hot. A larger capacitor under
-T2 left the margin negative and raised the EMF peak to 2.50 V. A tail four
-times larger counts in the block's current at the onset, which then read
-only 8 to 20 mV above the skip level.
+The cause is a restart. In every run at slow_cold and 1.0 V the first
+handover fails and the POR fires again, and on the next rise REF lags VRECT
+while RDY stays high, because RDYB's pull-up XRU sees only 0.1 to 0.2 V. SKIP is then high
+for about 1 us and T2 sits at REF, and with the doubled tail the pair
+pulled F down and turned the shunt on for 340 ns (57 pC from VDDA against
+25 pC with the first sizing, copies of the deck with REF, RDY and SKIP
+saved). Driving the limiter alone with that VRECT, the first sizing drew
+5.3 pC over the restart, the doubled tail alone 502 pC and the smaller
+gates alone 5.2 pC. The smaller gates without the extra tail cannot hold
+the EMF step (2.23 V at tt and 2.80 V at slow_cold at its end). With 1.5
+times the tail the shunt still turned on for 126 ns of the restart (54
+degrees of margin), and with 1.3 times and XP at 6/0.7 for 49 ns (42
+degrees); neither was run in the whole IP. The restart is listed as
+limiter_restart, and once RDY clears when VRECT collapses the resized loop
+can be tried again.
 
-In the whole IP the shunt stays off, but at fast_hot and 1.0 V VRECT peaks
-at the skip level (1.668 V), where SKIP can rise. There the rectifier gives
-1.616 V and 70.1% at codes 7 and 7, against 1.638 V and 72.4% with the
-former limiter (``signoff sim`` rectifier on 80d7e0b, and a copy of the
-deck with the former limiter). With reltol at 0.9e-3 and 1.1e-3 instead of
-1e-3, copies of the deck give 69.5 to 71.2% with this limiter and 70.9 to
-72.4% with the former one, all at codes 7 and 7, but a variant without the
-second boost copy ended its search at codes 3 and 5 with 42.6% at 0.9e-3
-(mode_robustness). tt at 1.0 V gives the same figures as before (1.561 V,
-74.1%, codes 7 and 7).
+Other fixes were tried on the held cases and not kept. Degenerating the
+shunt pair, with resistors in the ratio of its branch currents at the
+onset, gave 61 degrees or more with the mirrors resized too, but the onset
+then moved by corner, from 130 mV above the skip level at slow_cold to
+62 mV at fast_hot. A larger capacitor under T2 left the margin negative
+and raised the EMF peak to 2.50 V. A tail four times larger counts in the
+block's current at the onset, which then read only 8 to 20 mV above the
+skip level.
 
 The phase margins come from hand AC runs of a copy of the cell, outside the
 project, in signoff's mode and corner models. XP's drain is taken to G
 through 1 MH and to ground through 1 F, a 1 A AC current is fed into G,
 and the loop gain is minus XP's AC current over it, at an operating point
-that a transient with 20 nF on VRECT settles.
+that a transient with 20 nF on VRECT settles. The resized margins include
+the wiring estimates; the first sizing's carry none.
 
 SKIP before the reference is up
 -------------------------------

@@ -333,8 +333,8 @@ run by hand).
        apart.
      - ``limiter`` at every corner sweeps VRECT from 1.40 to 1.90 V and
        back (rows skip_level and shunt_gap). Skip trip and 10 uA shunt
-       level: 1.669 and 1.765 V at fast_hot, 1.674 and 1.776 V at tt,
-       1.678 and 1.782 V at slow_cold (``signoff sim`` limiter on 80d7e0b).
+       level: 1.669 and 1.761 V at fast_hot, 1.674 and 1.771 V at tt,
+       1.678 and 1.777 V at slow_cold (``signoff sim`` limiter on 41c49e5).
 
 Review of the control build
 ---------------------------
@@ -453,8 +453,9 @@ IP).
      - moderate
      - The prime latch is cleared by SKIP and set only by X below VRECT.
      - ``turn_on`` row skip_set: no set fires at every corner.
-   * - 42. The shunt loop rang at moderate current
+   * - 42. The shunt loop rings at moderate current
      - slow_cold, 2 mA into 500 pF: 81 mV at 23 MHz
      - moderate
-     - Small gates on the mirror nodes F and G.
+     - Open. Smaller mirror gates damp it but need a tail that turns the
+       shunt on in slow_cold restarts.
      - ``limiter`` row shunt_ring, at most 1 mV.
