@@ -654,11 +654,10 @@ gate is now the diode of a 1 to 200 mirror fed by a current-mode driver,
 the T2 tap is compensated like T1, and the shunt amplifier's tail is raised
 while SKIP is high. The step then settles at 1.80 to 1.81 V but still peaks
 at 2.25 to 2.30 V, because the shunt reaches 1 mA only 38 to 54 ns after T2
-crosses REF (same runs). A capacitor
-from VRECT that kicked the tail with the edge held the peak to 1.85 V, but
-it also biased the tail during start-up, before the reference was up, and
-the shunt then held the whole IP at 0.83 V at tt (``signoff sim``
-rectifier, tt, 1.0 V), so it was removed. The shunt device alone leaks
+crosses REF (same runs). A capacitor from VRECT that kicked the tail with
+the edge held the peak to 1.85 V, but it also biased the tail during
+start-up, before the reference was up, and the shunt then held the whole IP
+at 0.83 V at tt (``signoff sim`` rectifier, tt, 1.0 V), so it was removed. The shunt device alone leaks
 0.002 to 0.08 nA at 1.45 V, far inside the plan's 0.5 uA.
 
 Shunt loop at moderate current
@@ -671,7 +670,8 @@ It rings there by 21 and 35 mV at tt with 0.5 and 1 mA fed, and by 39 to
 81 mV at slow_cold from 0.5 to 3 mA fed, at 8 to 23 MHz, while fast_hot
 and 5 mA are quiet (``signoff sim`` limiter on 41c49e5, each corner). A
 copy at a tenth of the step, run to 20 us in plain ngspice in signoff's
-mode, gave the same ring within 2.3%.
+mode, gave the same ring within 2.3%, and the bench in plain ngspice without
+that mode gave 34.6 and 81.8 mV.
 
 The store sets the loop's crossover, at 12 to 35 MHz. F and G carry only
 about 1/4000 and 1/1000 of the shunt current at 1 mA, and XRG takes most
@@ -691,14 +691,16 @@ slow_cold at 1.0 V fell to 0.72 V and 35.7% and never finished its
 calibration in 2 of 7 runs of that deck with reltol from 0.8e-3 to 1.2e-3,
 the sign-off run of a clean clone of 457470d among them, against none of 7
 with the first sizing. At fast_hot and 1.0 V it gave 1.616 V and 70.1%
-against 1.638 V and 72.4% at the same codes, and a variant without the
-second boost copy ended there at codes 3 and 5 with 42.6% at reltol
-0.9e-3.
+against 1.638 V and 72.4% at the same codes (``signoff sim`` rectifier on
+80d7e0b, and a copy of that deck with the first sizing), and a variant
+without the second boost copy ended there at codes 3 and 5 with 42.6% at
+reltol 0.9e-3 (a copy of the same deck).
 
 The cause is a restart. In every run at slow_cold and 1.0 V the first
 handover fails and the POR fires again, and on the next rise REF lags VRECT
-while RDY stays high, because RDYB's pull-up XRU sees only 0.1 to 0.2 V. SKIP is then high
-for about 1 us and T2 sits at REF, and with the doubled tail the pair
+while RDY stays high, because RDYB's pull-up XRU sees only 0.1 to 0.2 V.
+SKIP is then high for about 1 us and T2 sits at REF, and with the doubled
+tail the pair
 pulled F down and turned the shunt on for 340 ns (57 pC from VDDA against
 25 pC with the first sizing, copies of the deck with REF, RDY and SKIP
 saved). Driving the limiter alone with that VRECT, the first sizing drew
