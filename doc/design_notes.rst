@@ -212,10 +212,12 @@ about 1.5 us whatever the code (fixed-code core runs, ss, 0 C, codes 0 to
 0.9 V). Three changes were tried against it, each recorded in these notes:
 the lvt driver, the fast turn-on from the set branch, and the wider set NOR
 with SKIP moved off the set path. None kept VRECT up, so cal_cycles,
-settle_cycles and vrect at slow_cold and 0.9 V stay open. The same corner
-at 1.0 V works, because the POR releases during the EMF ramp and the
-comparators climb with it (1.33 V, 65.5%, ``signoff sim`` rectifier,
-slow_cold, 1.0 V).
+settle_cycles and vrect at slow_cold and 0.9 V stay open. Near 0.5 V the
+POR fires again, the start-up mode lifts VRECT, and the cycle repeats; the
+bench's settle count starts at the last reset release, so it reads 0 there
+although VRECT never settles (cal_cycles). The same corner at 1.0 V works,
+because the POR releases during the EMF ramp and the comparators climb with
+it (1.33 V, 65.5%, ``signoff sim`` rectifier, slow_cold, 1.0 V).
 
 Enable gated by RSTN
 --------------------
@@ -1198,10 +1200,13 @@ their gates and junctions are 1 to 6 fF. The common-gate outputs (ONO, SNO,
 OFO) carry 14 to 18 fF, the set node S 33 fF, the state Q 51 fF and the
 enable ENI 98 fF.
 
-With both comparators extracted, the IP falls into a low mode at the
-handover. We ran the fixed-code bench at tt, 1.0 V and code 8 (signoff sim,
-the extracted core in a scratch configuration) and read the comparator's
-nodes from copies of its deck:
+With both comparators extracted and the calibration running, the IP never
+reaches DONE at any corner: after each reset release VRECT falls until the
+POR fires, the start-up mode lifts it again, and the IP restarts from reset
+again and again. With the code held it falls into a low mode at the
+handover instead. We ran the fixed-code bench at tt, 1.0 V and code 8
+(signoff sim, the extracted core in a scratch configuration) and read the
+comparator's nodes from copies of its deck:
 
 =========================================== ================= ==============
 run                                         VRECT, PCE        note

@@ -459,3 +459,8 @@ IP).
      - Open. Smaller mirror gates damp it but need a tail that turns the
        shunt on in slow_cold restarts.
      - ``limiter`` row shunt_ring, at most 1 mV.
+   * - 43. The settle count restarts at each reset release
+     - slow_cold, 0.9 V: the POR fires again and again, and the count reads 0
+     - moderate
+     - Open: given as not met, with cal_cycles.
+     - ``rectifier``, slow_cold, 0.9 V (.ci/run on 8a72f14).

@@ -2,10 +2,12 @@
 
 iroboost is a 13.56 MHz single-stage voltage-boosting active rectifier for
 SKY130, the AC-DC front end of an inductively powered neural implant. From a
-1 V coil amplitude it delivers about 1.56 V DC into 3 kOhm at typical. It has
-no supply of its own: the comparators, bias, power-on reset, limiter and
-calibration logic all run from the rectified output, and the comparators are
-trimmed by a short calibration after every power-up.
+1 V coil amplitude it delivers about 1.56 V DC into 3 kOhm at typical with
+its comparators simulated as schematic; with the comparators as drawn it
+does not yet reach that (The core, below). It has no supply of its own: the
+comparators, bias, power-on reset, limiter and calibration logic all run
+from the rectified output, and the comparators are trimmed by a short
+calibration after every power-up.
 
 The power stage follows the single-stage voltage-boosting rectifier of
 Hosseini, Maghami, Amiri and Sawan (Electronics 12(14), 2023, Section 3). A
@@ -50,17 +52,17 @@ before this one. Both use the rectifier deck's 0.25 ns maximum step.
 
 | figure | limit | tt | slow_cold | fast_hot | status | schematic core, 06bb672 |
 |---|---|---|---|---|---|---|
-| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.56 | 1.34 | 1.64 | met | 1.36 / 1.33 / 1.54 |
-| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.1 | 64.9 | 72.4 | met | 66.5 / 65.5 / 61.7 |
+| VRECT at 1.0 V, 3 kOhm (V) | at least 1.0 | 1.56 | 1.34 | 1.64 | not met on the extracted core; met with schematic comparators | 1.36 / 1.33 / 1.54 |
+| PCE at 1.0 V, 3 kOhm (%) | at least 60 | 74.1 | 64.9 | 72.4 | not met on the extracted core; met with schematic comparators | 66.5 / 65.5 / 61.7 |
 | trim codes found at 1.0 V | | 7, 7 | 3, 3 | 7, 7 | | 10, 10 at tt |
 | power stage under ideal gate timing, 1.0 V, 3 kOhm (%) | at least 70 at slow_cold | 82.2 | 71.4 | 85.9 | met | 83.3 / 72.6 / 87.0 |
 | VRECT at 1.1 V, 6 kOhm, fast_hot (V) | at most 1.8 | | | 1.56 | met | 1.64 |
 | PCE at 1.1 V, 6 kOhm, fast_hot (%) | 55, stretch | | | 47.1 | not met | 52.9 |
-| reverse charge at the corner's own amplitude (%) | at most 5 | 5.2 | 1.0 | 8.0 | not met at tt and fast_hot | 15.4 / 1.75 / 7.2 |
+| reverse charge at the corner's own amplitude (%) | at most 5 | 5.2 | 1.0; 15.8 at 1.0 V | 8.0 | not met at any corner | 15.4 / 1.75 / 7.2 |
 | reverse charge, five mismatch samples at tt (%) | at most 5 | 5.8 to 12.9 | | | not met | 8.3 to 16.1 |
 | VRECT of the five mismatch samples at tt (V) | at least 1.2 | 1.06 to 1.52 | | | not met | 0.88 to 1.46 |
 | cycles from reset release to DONE | at most 150 | 48 | never | 45 | not met at slow_cold | 43 / never / 47 |
-| cycles from reset release to VRECT settled | at most 150 | 43 | 0 | 27 | met | 17 / 1 / 53 |
+| cycles from reset release to VRECT settled | at most 150 | 43 | never | 27 | not met at slow_cold | 17 / 1 / 53 |
 | VDDA current at 1.0 V, 3 kOhm (uA) | at most 60 | 56.7 | | | met | 43.0 |
 | X above VRECT at turn-on (V) | at most 0.3 | 0.30 | 0.26 | 0.53 | not met at fast_hot | 0.68 / 0.55 / 0.59 |
 | largest voltage on a power device from reset release (V) | at most 1.95 | 2.12 | 1.12 | 2.16 | not met at tt and fast_hot | 2.11 / 1.48 / 2.12 |
@@ -68,6 +70,15 @@ before this one. Both use the rectifier deck's 0.25 ns maximum step.
 | skip level, and with DONE low (V) | 1.60 to 1.72, 1.30 to 1.45 | 1.67, 1.38 | 1.68, 1.41 | 1.67, 1.36 | met | 1.67, 1.38 / 1.68, 1.41 / 1.67, 1.36 |
 | calibration logic testbench failures | 0 | 0 | | | met | 0 |
 | logic flow violations, worst slack (ns) | 0, at least 0 | 0, 0.11 | | | met | 0, 0.11 |
+
+The specification binds the VRECT and PCE rows on the extracted core, and
+there they fail at every corner (The core, below). slow_cold misses the
+reverse-charge row at 1.0 V; its 1.0% is at 0.9 V, where the calibration
+never ends. There VRECT never settles either: after the handover it falls
+until the POR fires again, and the cycle repeats; the bench's settle count
+starts at the last reset release and so reads 0 (cal_cycles in
+`signoff/pending`). A mismatch sample can also collapse below the coil
+amplitude at tt and never finish its calibration.
 
 Where the two runs differ by more than 2 points of PCE or 20 mV of VRECT,
 the search decides it. At tt it ends at codes 7 and 7 with the drawn power
@@ -150,13 +161,15 @@ capacitance only, catches the planted open pump gate, and ends SIGNOFF OPEN
 on its own row: comparator 1 on the extracted core opens 16.6 ns after X1
 falls through its static level at 10 mV/ns, against 2 ns (7.3 ns on the
 schematic core). The comparator's slow nodes carry 14 to 50 fF of wiring in
-this drawing, and with both comparators extracted the IP falls into a low
-mode at the handover (0.60 V at tt and code 8 in three drawings), so the
-rectifier benches take the drawn power stage only (`doc/design_notes.rst`,
-the comparators on the drawn core). `make layout` extracts the power stage
-and merges its 384 fingers back into the schematic's six devices
-(`tools/merge_fingers.py`), which keeps the rectifier runs as fast as on the
-schematic; the bench fails when that netlist is missing.
+this drawing. With both comparators extracted and the calibration running,
+the IP never reaches DONE at any corner: it restarts from reset again and
+again. At a held code 8 it falls into a low mode at the handover (0.60 V at
+tt in three drawings). So the rectifier benches take the drawn power stage
+only (`doc/design_notes.rst`, the comparators on the drawn core).
+`make layout` extracts the power stage and merges its 384 fingers back into
+the schematic's six devices (`tools/merge_fingers.py`), which keeps the
+rectifier runs as fast as on the schematic; the bench fails when that
+netlist is missing.
 
 ## Sign-off
 
