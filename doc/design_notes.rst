@@ -212,12 +212,14 @@ about 1.5 us whatever the code (fixed-code core runs, ss, 0 C, codes 0 to
 0.9 V). Three changes were tried against it, each recorded in these notes:
 the lvt driver, the fast turn-on from the set branch, and the wider set NOR
 with SKIP moved off the set path. None kept VRECT up, so cal_cycles,
-settle_cycles and vrect at slow_cold and 0.9 V stay open. Near 0.5 V the
-POR fires again, the start-up mode lifts VRECT, and the cycle repeats; the
+settle_cycles and vrect at slow_cold and 0.9 V stay open. Near 0.5 V the POR
+fires again, the start-up mode lifts VRECT, and the cycle repeats; the
 bench's settle count starts at the last reset release, so it reads 0 there
-although VRECT never settles (cal_cycles). The same corner at 1.0 V works,
-because the POR releases during the EMF ramp and the comparators climb with
-it (1.33 V, 65.5%, ``signoff sim`` rectifier, slow_cold, 1.0 V).
+although VRECT never settles (the slow_cold deck at 0.9 V of ``.ci/run`` on
+8a72f14: RSTN falls at 6.5 us with VRECT at 0.49 V; cal_cycles). The same
+corner at 1.0 V works, because the POR releases during the EMF ramp and the
+comparators climb with it (1.33 V, 65.5%, ``signoff sim`` rectifier,
+slow_cold, 1.0 V).
 
 Enable gated by RSTN
 --------------------
@@ -659,8 +661,9 @@ at 2.25 to 2.30 V, because the shunt reaches 1 mA only 38 to 54 ns after T2
 crosses REF (same runs). A capacitor from VRECT that kicked the tail with
 the edge held the peak to 1.85 V, but it also biased the tail during
 start-up, before the reference was up, and the shunt then held the whole IP
-at 0.83 V at tt (``signoff sim`` rectifier, tt, 1.0 V), so it was removed. The shunt device alone leaks
-0.002 to 0.08 nA at 1.45 V, far inside the plan's 0.5 uA.
+at 0.83 V at tt (``signoff sim`` rectifier, tt, 1.0 V), so it was removed.
+The shunt device alone leaks 0.002 to 0.08 nA at 1.45 V, far inside the
+plan's 0.5 uA.
 
 Shunt loop at moderate current
 ------------------------------
@@ -702,18 +705,16 @@ The cause is a restart. In every run at slow_cold and 1.0 V the first
 handover fails and the POR fires again, and on the next rise REF lags VRECT
 while RDY stays high, because RDYB's pull-up XRU sees only 0.1 to 0.2 V.
 SKIP is then high for about 1 us and T2 sits at REF, and with the doubled
-tail the pair
-pulled F down and turned the shunt on for 340 ns (57 pC from VDDA against
-25 pC with the first sizing, copies of the deck with REF, RDY and SKIP
-saved). Driving the limiter alone with that VRECT, the first sizing drew
-5.3 pC over the restart, the doubled tail alone 502 pC and the smaller
-gates alone 5.2 pC. The smaller gates without the extra tail cannot hold
-the EMF step (2.23 V at tt and 2.80 V at slow_cold at its end). With 1.5
-times the tail the shunt still turned on for 126 ns of the restart (54
-degrees of margin), and with 1.3 times and XP at 6/0.7 for 49 ns (42
-degrees); neither was run in the whole IP. The restart is listed as
-limiter_restart, and once RDY clears when VRECT collapses the resized loop
-can be tried again.
+tail the pair pulled F down and turned the shunt on for 340 ns (57 pC from
+VDDA against 25 pC with the first sizing, copies of the deck with REF, RDY
+and SKIP saved). Driving the limiter alone with that VRECT, the first sizing
+drew 5.3 pC over the restart, the doubled tail alone 502 pC and the smaller
+gates alone 5.2 pC. The smaller gates without the extra tail cannot hold the
+EMF step (2.23 V at tt and 2.80 V at slow_cold at its end). With 1.5 times
+the tail the shunt still turned on for 126 ns of the restart (54 degrees of
+margin), and with 1.3 times and XP at 6/0.7 for 49 ns (42 degrees); neither
+was run in the whole IP. The restart is listed as limiter_restart, and once
+RDY clears when VRECT collapses the resized loop can be tried again.
 
 Other fixes were tried on the held cases and not kept. Degenerating the
 shunt pair, with resistors in the ratio of its branch currents at the

@@ -232,11 +232,11 @@ multi-finger devices differ by a few percent between the two modes
 (`doc/design_notes.rst`, reproducibility under signoff). `signoff run
 signoff/iroboost.toml` on 7e297d7 took 19.6 minutes on 8 cores, and
 `signoff run signoff/core.toml` about 4 minutes, most of it the core bench
-on the extracted core. `.ci/run` in a fresh clone of 8a72f14, with an empty
-HOME, installs and the layout included, took 23.7 minutes on 8 cores, alone
+on the extracted core. `.ci/run` in a fresh clone of cdfa317, with an empty
+HOME, installs and the layout included, took 23.5 minutes on 8 cores, alone
 on the machine, ended SIGNOFF OPEN for both configurations with 14 pytest
 tests passed, and gave the same VRECT and PCE at 1.0 V and the three corners
-as the run on 7e297d7; on 27ca46b it took 24.7 minutes. The
+as the run on 7e297d7; on 8a72f14 it took 23.7 minutes. The
 extracted power stage runs at about the schematic's speed because its
 fingers are merged back into six devices; the core bench on the whole
 extracted core took about 3.5 minutes, and about 1 minute on the schematic
